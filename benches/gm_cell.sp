@@ -1,0 +1,25 @@
+* nauta_gm unit cell: differential gm and net output conductance
+
+vreg vreg 0 1.0
+xcmn vcm vcm 0 0 sg13_lv_nmos w=2.7u l=1.5u
+xcmp vcm vcm vreg vreg sg13_lv_pmos w=2.0u l=1u
+ecm icm 0 vcm 0 1
+vip inp icm dc 0 ac 0.5
+vin inn icm dc 0 ac -0.5
+vop outp icm dc 0 ac 0
+von outn icm dc 0 ac 0
+x1 inp inn outp outn vreg 0 nauta_gm size=1
+
+.control
+ac lin 1 1meg 1meg
+let gmd = real(i(vop)-i(von))/2
+alter vip ac = 0
+alter vin ac = 0
+alter vop ac = 0.5
+alter von ac = -0.5
+ac lin 1 1meg 1meg
+let god = real(i(von)-i(vop))/2
+let gout_pct = 100*god/ac1.gmd
+print ac1.gmd gout_pct
+.endc
+.end
