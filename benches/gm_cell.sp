@@ -1,8 +1,8 @@
 * nauta_gm unit cell: differential gm and net output conductance
 
-vreg vreg 0 1.0
-xcmn vcm vcm 0 0 sg13_lv_nmos w=2.7u l=1.5u
-xcmp vcm vcm vreg vreg sg13_lv_pmos w=2.0u l=1u
+vreg vreg 0 1.02
+xcmn vcm vcm 0 0 sg13_lv_nmos w=1.5u l=1.6u
+xcmp vcm vcm vreg vreg sg13_lv_pmos w=3.36u l=1u
 ecm icm 0 vcm 0 1
 vip inp icm dc 0 ac 0.5
 vin inn icm dc 0 ac -0.5

@@ -1,0 +1,16 @@
+* f0: centre frequency at the nearest trim code and at code 8
+.include filter_top.inc
+
+vsupply vdd 0 {vdd}
+vsip sip 0 0
+vsin sin 0 0
+vsqp sqp 0 0
+vsqn sqn 0 0
+
+.control
+op
+let vreg_v = v(xdut.vreg)
+print vreg_v
+.include trim_search.inc
+.endc
+.end
