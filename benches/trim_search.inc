@@ -33,7 +33,7 @@ foreach step 0 -1 0 1
     let yq_pos = v(out_qp)-v(out_qn)
     let dbp = 10*log10(mag(yi_pos)^2 + mag(yq_pos)^2)
     meas ac peak max dbp
-    let edge = dbp - peak + 3
+    let edge = dbp - peak + 3.0103
     meas ac f_low when edge=0 rise=1
     meas ac f_high when edge=0 fall=last
     let f_centre = (f_low + f_high)/2

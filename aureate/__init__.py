@@ -1,0 +1,1 @@
+"""Measurements for the aureate-ladder complex band-pass filter."""
