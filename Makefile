@@ -1,0 +1,29 @@
+# aureate-ladder
+CONFIG := signoff/aureate_ladder.toml
+PYTHON ?= python3
+FILTER_BENCHES := irr f0 ripple im3 noise idd func
+BLOCK_BENCHES := gm_cell trim_span reg_loop ldo_dropout ldo_clamp tune_loop tune_start clamp
+
+.PHONY: setup results blocks test signoff crossings
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+	@command -v signoff >/dev/null || { echo "signoff is not installed on this machine" >&2; exit 1; }
+
+# the filter's benches at the typical corner, as a results table
+results: setup
+	@set -e; for bench in $(FILTER_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt | head -n 1; \
+	done
+
+blocks: setup
+	@set -e; for bench in $(BLOCK_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt | head -n 1; \
+	done
+
+test: setup
+	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
