@@ -1,0 +1,22 @@
+* clamp: gm_tune and ldo with Rref shorted, so the integrator winds up to its clamp
+
+.include ../circuits/gm_tune.spice
+
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vshort rref_p rref_n dc 0
+xtune rref_p rref_n vref vcm vreg vdd 0 gm_tune
+xreg vref vreg vdd 0 ldo
+
+* filter stand-in until the ladder replaces it: 2.5 mA at 1.0 V and 20 pF
+xload vreg 0 0 rppd w=10u l=15.4u
+xcload vreg 0 cap_cmim w=115.5u l=115.5u
+
+.control
+save vreg vref
+tran 20n 60u uic
+meas tran vreg_short_v avg v(vreg) from=55u to=60u
+meas tran vreg_peak_v max v(vreg)
+meas tran vref_short_v avg v(vref) from=55u to=60u
+print vreg_short_v vreg_peak_v vref_short_v
+.endc
+.end
