@@ -7,9 +7,8 @@ vshort rref_p rref_n dc 0
 xtune rref_p rref_n vref vcm vreg vdd 0 gm_tune
 xreg vref vreg vdd 0 ldo
 
-* filter stand-in until the ladder replaces it: 2.5 mA at 1.0 V and 20 pF
-xload vreg 0 0 rppd w=10u l=15.4u
-xcload vreg 0 cap_cmim w=115.5u l=115.5u
+* the filter as the regulator's load (trim code 0, quiet inputs)
+.include ladder_load.inc
 
 .control
 save vreg vref

@@ -12,7 +12,13 @@ op
 .include trim_search.inc
 
 noise v(out_ip,out_in) vaip lin 201 10meg 30meg
-let vn_out_uv = onoise_total*1e6
+
+* integrate the spectrum here: ngspice's own onoise_total turns to nan at
+* ff 125 C, where some source's density is exactly zero at a point
+setplot previous
+let density_sq = onoise_spectrum*onoise_spectrum
+let area = integ(density_sq)
+let vn_out_uv = sqrt(area[length(area)-1])*1e6
 print vn_out_uv
 .endc
 .end

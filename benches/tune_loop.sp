@@ -11,9 +11,8 @@ vprobe vref_ldo vref dc 0 ac 1
 iprobe 0 vref dc 0 ac 0
 xreg vref_ldo vreg vdd 0 ldo
 
-* filter stand-in until the ladder replaces it: 2.5 mA at 1.0 V and 20 pF
-xload vreg 0 0 rppd w=10u l=15.4u
-xcload vreg 0 cap_cmim w=115.5u l=115.5u
+* the filter as the regulator's load (trim code 0, quiet inputs)
+.include ladder_load.inc
 
 .nodeset v(vref)=0.3 v(vreg)=1.0
 

@@ -7,9 +7,8 @@ rref rref_p rref_n 5k
 xtune rref_p rref_n vref vcm vreg vdd 0 gm_tune
 xreg vref vreg vdd 0 ldo
 
-* filter stand-in until the ladder replaces it: 2.5 mA at 1.0 V and 20 pF
-xload vreg 0 0 rppd w=10u l=15.4u
-xcload vreg 0 cap_cmim w=115.5u l=115.5u
+* the filter as the regulator's load (trim code 0, quiet inputs)
+.include ladder_load.inc
 
 * g meter: a copy of the replica at the same vreg and vcm, outputs held at vcm
 emeter_vreg meter_vreg 0 vreg 0 1

@@ -10,9 +10,9 @@ xrp p pc vss rppd w=4u l=0.28u
 xrn n nc vss rppd w=4u l=0.28u
 
 * fixed part, two halves turned opposite ways so p and n see the same plates
-* 2 x 435 fF, the share that node 3 (the heaviest node) leaves of 0.8 C_nom
-xf1 pc nc cap_cmim w=16.9u l=16.9u
-xf2 nc pc cap_cmim w=16.9u l=16.9u
+* 2 x 387 fF, the share that node 3 (the heaviest node) leaves of 0.8 C_nom
+xf1 pc nc cap_cmim w=16.0u l=16.0u
+xf2 nc pc cap_cmim w=16.0u l=16.0u
 
 * bank: unit 10.8 x 10.8 um = 177 fF a side, one LSB of 85 fF differential
 * once the off switch and bottom-plate wiring (5 fF a unit) are taken off
