@@ -40,22 +40,24 @@ xr2qp n2qp p2qp vss rppd w=4u l=0.38u
 xr2qn n2qn p2qn vss rppd w=4u l=0.38u
 
 * I path: input 2g, termination g, gyrator g/2 into node 2 and g out of it
+* The terminations are short by the net output conductance that the node's
+* other cells leave at tt (12 units of 0.74% on node 1, 8 on node 3).
 xinI gip gin n1ip n1in vreg vss nauta_gm size=4
-xt1I n1ip n1in n1in n1ip vreg vss nauta_gm size=2
+xt1I n1ip n1in n1in n1ip vreg vss nauta_gm size=2 gscale=0.955
 xg21I n2ip n2in n1in n1ip vreg vss nauta_gm size=2
 xg12I n1ip n1in n2ip n2in vreg vss nauta_gm size=1
 xg32I out_ip out_in n2in n2ip vreg vss nauta_gm size=1
 xg23I n2ip n2in out_ip out_in vreg vss nauta_gm size=2
-xt3I out_ip out_in out_in out_ip vreg vss nauta_gm size=2
+xt3I out_ip out_in out_in out_ip vreg vss nauta_gm size=2 gscale=0.970
 
 * Q path, the same
 xinQ gqp gqn n1qp n1qn vreg vss nauta_gm size=4
-xt1Q n1qp n1qn n1qn n1qp vreg vss nauta_gm size=2
+xt1Q n1qp n1qn n1qn n1qp vreg vss nauta_gm size=2 gscale=0.955
 xg21Q n2qp n2qn n1qn n1qp vreg vss nauta_gm size=2
 xg12Q n1qp n1qn n2qp n2qn vreg vss nauta_gm size=1
 xg32Q out_qp out_qn n2qn n2qp vreg vss nauta_gm size=1
 xg23Q n2qp n2qn out_qp out_qn vreg vss nauta_gm size=2
-xt3Q out_qp out_qn out_qn out_qp vreg vss nauta_gm size=2
+xt3Q out_qp out_qn out_qn out_qp vreg vss nauta_gm size=2 gscale=0.970
 
 * routing between the pole pairs and to the pins
 xwg1 gip vss cparasitic c=15f

@@ -1,15 +1,17 @@
 * nauta_gm: Nauta inverter transconductor, size 1 = g/2 = 100 uS differential
 
-.subckt nauta_gm inp inn outp outn vreg vss size=1
+.subckt nauta_gm inp inn outp outn vreg vss size=1 gscale=1
 
 * voltage to current: inp drives outn, inn drives outp
 * NMOS 2.5/1.6 um (4.0 um2) and PMOS 5.6/1.0 um have about equal beta, so
 * the square-law terms cancel and the trip point sits near vreg/2 (0.45 V).
 * 200 uS an inverter at vreg = 1.02 V and 12 uA (tt 27 C).
-xn1 outn inp vss vss sg13_lv_nmos w={2.5u*size} l=1.6u ng={size}
-xp1 outn inp vreg vreg sg13_lv_pmos w={5.6u*size} l=1u ng={size}
-xn2 outp inn vss vss sg13_lv_nmos w={2.5u*size} l=1.6u ng={size}
-xp2 outp inn vreg vreg sg13_lv_pmos w={5.6u*size} l=1u ng={size}
+* gscale trims the width of this pair alone, for terminations that take up
+* the residual conductance of their node.
+xn1 outn inp vss vss sg13_lv_nmos w={2.5u*size*gscale} l=1.6u ng={size}
+xp1 outn inp vreg vreg sg13_lv_pmos w={5.6u*size*gscale} l=1u ng={size}
+xn2 outp inn vss vss sg13_lv_nmos w={2.5u*size*gscale} l=1.6u ng={size}
+xp2 outp inn vreg vreg sg13_lv_pmos w={5.6u*size*gscale} l=1u ng={size}
 
 * common mode: diode-connected, 0.6 of the input inverter
 * same lengths and beta ratio as the input pair, so the trip points track

@@ -1,0 +1,104 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and its fix.
+
+Unit transconductor
+-------------------
+
+**IM3 of -31.7 dBc on the first cell.** The first input inverters (NMOS
+4.5/1.5 um, PMOS 3.3/1.0 um) had a trip point of 0.37 V, which left the NMOS
+near weak inversion, where the square-law cancellation of the Nauta inverter
+does not hold. We moved to equal-beta devices (NMOS 2.5/1.6 um, PMOS 5.6/1.0
+um). The trip point is now near vreg/2, and the cell's own IM3 for 100 mV
+tones went from -52 to -68 dBc at tt.
+
+**Net output conductance does not track temperature.** With the first sizes
+the residual ran from +0.3% of g at ss, -40 C to +2.5% at ff, 125 C. Equal
+beta narrowed the spread to 1.6% of g, but no fixed width ratio of the
+cross-coupled inverters fits it into the 0 to 0.5% window. Still open. The
+unit_output_conductance row is pending.
+
+Ladder and trim array
+---------------------
+
+**Passband peaking and a narrow band from excess phase.** Each cell lags by
+about 0.15 ns (1.1 deg at 21 MHz). In the complex filter this acts as Q
+enhancement: the -3 dB band shrank from 20 to 19.0 MHz and the ripple at the
+nearest code reached 1.56 dB. A series rppd with every node capacitor (36 Ohm
+a side in the trim array, 57 and 42 Ohm with the node pads) adds a phase lead
+near 0.1 ns. Ripple at tt dropped to 1.22 dB.
+
+**Passband tilt from node 2.** Node 2 was about 3% light, which shifts its
+own pole pair upward and tilts the passband. We added 50 fF to its pad.
+
+**Trim LSB 3.7% small.** The off switch and the bottom-plate wiring stay in
+series with each unit capacitor, so an LSB lost about 5 fF a unit. The unit
+capacitor went from 10.6 to 10.8 um, which puts the span at +-20.2% at tt.
+
+**Noise reads nan at ff, 125 C.** ngspice integrates .noise on logarithmic
+segments, and a source whose density is exactly zero at one point turns
+onoise_total into nan. The noise bench integrates the output spectrum itself.
+
+**Supply ripple at the envelope frequency.** The cells are class-A inverters,
+so the filter's supply current follows the envelope of a two-tone signal
+(4 MHz for tones at 18 and 22 MHz). Through the regulator's output impedance
+this put 12.8 mV of ripple on vreg, which modulates every cell's g. IM3 of the
+whole circuit was -29.7 dBc at tt against -44.8 dBc with an ideal vreg.
+
+Regulator
+---------
+
+**First loop at 3 deg of phase margin.** With 20 uA in a ground-referenced
+second stage the pass-gate pole sat near the crossing. The second stage now
+runs 80 uA, and a 12 kOhm zero resistor is in series with the Miller
+capacitor.
+
+**Bias stuck in its low state.** An rhigh divider on nbias took the start-up
+current. The divider now hangs from a replica of the bias diode.
+
+**Overshoot to 1.71 V after a supply dip.** A ground-referenced second stage
+held the pass gate still while vdd fell, the pass device turned off and the
+amplifier wound up. Both stage outputs are now referred to vdd (folded-cascode
+first stage, PMOS second stage), so the pass gate follows a supply step.
+
+**Relaxation oscillation with vref stuck high.** The first fast clamp pulled
+the pass gate up directly and fought the amplifier, which wound up meanwhile.
+The clamp now pulls the Miller node.
+
+**Clamp half on at ff, 125 C.** A narrow mirror at 60 uA left the comparator
+output at 0.4 V, which pulled vreg down to 0.87 V. The mirror is 4 um wide and
+the tail 20 uA.
+
+**Clamp level tracks an hv NMOS Vgs.** It spans 1.27 V (ff, 125 C) to 1.48 V
+(ss, -40 C), which leaves no room for the overshoot of a supply dip at ss,
+-40 C and 1.98 V (1.662 V). Still open.
+
+Tuning loop
+-----------
+
+**Start-up deadlock.** With 0.25 V of mirror degeneration the input pair went
+into triode when its gates sat near 0.07 V at vreg = 0, and the operating
+point settled with vref and vreg at 0. A weak-inversion mirror with 0.2 V of
+degeneration and the pair's wells on vdd fixed it.
+
+**Source-follower clamp never conducted.** Its PMOS needed a gate below 0 V.
+A differential clamp pair replaced it.
+
+**Clamp pair loaded vref.** In moderate inversion it added about 45 uS on
+vref in normal operation, which cut the crossover by 2.5. A dead-zone
+(current-threshold) mirror fixed it.
+
+**Summing-node pole.** 200 kOhm against the pair's gates gave a pole near
+300 kHz and 49 to 53 deg of margin. A resistor in series with the Miller
+capacitor puts a zero on it.
+
+**vcm off the cells' common mode.** After the cell was resized, the vcm
+inverter no longer matched the cells' trip point (0.37 against 0.49 V). vcm is
+now two fingers of the cell's own diode inverter.
+
+**Systematic +1.4% of g at tt.** The replica's output conductance and the
+divider load on Rref. The output-side summing resistors are 1.4% shorter.
+
+**Crossover fell with the real regulator.** The regulator's lower gain gave
+108 kHz at ff_hot. The Miller capacitor went from 4.0 to 3.3 pF.
