@@ -4,7 +4,7 @@ PYTHON ?= python3
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
 BLOCK_BENCHES := gm_cell trim_span reg_loop ldo_dropout ldo_clamp tune_loop tune_start clamp
 
-.PHONY: setup results blocks test signoff crossings
+.PHONY: setup results blocks test signoff plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -27,3 +27,10 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# the datasheet's plots, from fresh runs at the typical corner
+plots: setup
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	signoff sim $(CONFIG) f0 --corner tt --samples 0 --out build/plots/f0
+	signoff sim $(CONFIG) func --corner tt --out build/plots/func
+	$(PYTHON) doc/plots.py build/plots
