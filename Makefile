@@ -4,7 +4,7 @@ PYTHON ?= python3
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
 BLOCK_BENCHES := gm_cell trim_span reg_loop ldo_dropout ldo_clamp tune_loop tune_start clamp
 
-.PHONY: setup results blocks test signoff plots
+.PHONY: setup results blocks test signoff plots readme
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -34,3 +34,7 @@ plots: setup
 	signoff sim $(CONFIG) f0 --corner tt --samples 0 --out build/plots/f0
 	signoff sim $(CONFIG) func --corner tt --out build/plots/func
 	$(PYTHON) doc/plots.py build/plots
+
+# the README's results table, from the last sign-off run
+readme:
+	$(PYTHON) doc/results.py build/signoff/aureate_ladder/spec/values.csv
