@@ -3,7 +3,7 @@
 .subckt ldo vref vreg vdd vss
 
 * bias: beta multiplier
-* nbias sits near 0.82 V with almost no temperature slope, so the clamp levels are derived from it
+* nbias sits near 0.82 V with almost no temperature slope
 xmb1 nbias nbias vss vss sg13_hv_nmos w=2u l=2u         $ 2.5 uA at tt, long L for supply rejection
 xmb2 pbias nbias nbias_source vss sg13_hv_nmos w=8u l=2u $ K = 4
 xrb nbias_source vss vss rppd w=1u l=160u              $ 42 kOhm sets 2.5 uA
@@ -20,23 +20,32 @@ xmcb1 ncasc pbias vdd vdd sg13_hv_pmos w=4u l=2u
 xmcb2 ncasc ncasc vss vss sg13_hv_nmos w=0.5u l=4u     $ high density puts ncasc a Vdsat above the folding sinks
 
 * clamp references
-* Replica of xmb1 so that the rhigh string does not load the bias loop.
-* clamp_ref/alpha is the highest vreg the amplifier will regulate to (1.48 V at ss -40 C,
-* 1.38 V at tt, 1.27 V at ff 125 C). fast_ref sits 3% above it.
+* Replica of xmb1 so that the rhigh string does not load the bias loop. Its
+* source resistor adds a rising slope that cancels the falling Vgs, so
+* clamp_ref/alpha, the highest vreg the amplifier regulates to, stays flat
+* over temperature: 1.49 to 1.50 V at ss, 1.44 V at tt, 1.37 V at ff.
+* fast_ref sits 3% above it.
 xmr1 nref pbias vdd vdd sg13_hv_pmos w=4u l=2u
-xmr2 nref nref vss vss sg13_hv_nmos w=2u l=2u
-xrc1 nref ref1 vss rhigh w=0.5u l=100u
+xmr2 nref nref nref_source vss sg13_hv_nmos w=2u l=2u
+xrtemp nref_source vss vss rppd w=1u l=120u            $ 31 kOhm, flat from -40 to 125 C
+xrc1 nref ref1 vss rhigh w=0.5u l=123u
 xrc2 ref1 fast_ref vss rhigh w=0.5u l=69u
 xrc3 fast_ref clamp_ref vss rhigh w=0.5u l=6u
 xrc4 clamp_ref ref3 vss rhigh w=0.5u l=100u
 xrc5 ref3 vss vss rhigh w=0.5u l=100u
+* Soft start. clamp_ref rises with about 1 us of delay when the bias starts,
+* so vreg follows it up instead of overshooting from a saturated amplifier.
+* Much more delays the tuning loop's start-up at ss -40 C.
+xcsoft clamp_ref vss cap_cmim w=40u l=40u               $ 2.4 pF
 
 * first stage: hv PMOS pair folded into NMOS cascodes
-* xm1b in parallel with the vref input makes the reference min(vref, clamp_ref)
+* xm1b in parallel with the vref input makes the reference min(vref, clamp_ref).
+* The pair runs in weak inversion, where this knee is sharpest, and it still
+* costs the vref-to-vreg gain about 12% at ff 125 C (2.9 against 3.33).
 xmt tail pbias vdd vdd sg13_hv_pmos w=16u l=2u         $ 10 uA
-xm1a fold_ref vref tail tail sg13_hv_pmos w=20u l=1u ng=2      $ weak inversion for headroom at 0.3 V inputs
-xm1b fold_ref clamp_ref tail tail sg13_hv_pmos w=20u l=1u ng=2
-xm2 fold_out fb_in tail tail sg13_hv_pmos w=20u l=1u ng=2
+xm1a fold_ref vref tail tail sg13_hv_pmos w=100u l=0.5u ng=10  $ W/L 200 at 5 uA
+xm1b fold_ref clamp_ref tail tail sg13_hv_pmos w=100u l=0.5u ng=10
+xm2 fold_out fb_in tail tail sg13_hv_pmos w=100u l=0.5u ng=10
 xmf1 fold_ref nbias vss vss sg13_hv_nmos w=8u l=2u     $ 10 uA folding sinks
 xmf2 fold_out nbias vss vss sg13_hv_nmos w=8u l=2u
 xmc1 mirror ncasc fold_ref vss sg13_hv_nmos w=4u l=1u
@@ -44,16 +53,25 @@ xmc2 stage1 ncasc fold_out vss sg13_hv_nmos w=4u l=1u
 xml1 mirror mirror vdd vdd sg13_hv_pmos w=4u l=1u
 xml2 stage1 mirror vdd vdd sg13_hv_pmos w=4u l=1u
 
-* second stage
-* Both stage outputs are referred to vdd, so the pass gate follows a supply step.
-* The pull-down is a current sink, so the fast clamp never fights a strong device.
-xms gate stage1 vdd vdd sg13_hv_pmos w=64u l=1u ng=16  $ same density as xml1 at 80 uA
-xmg gate nbias vss vss sg13_hv_nmos w=64u l=2u ng=16   $ 80 uA keeps the pass gate pole above 20 MHz
-xcc comp gate cap_cmim w=55u l=55u                     $ 4.5 pF Miller
-xrz stage1 comp vss rppd w=1u l=45u                    $ 12 kOhm zero against the vreg pole at 1 mA
+* lag network: integrator below 300 kHz, flat gain of gm1 x 52 kOhm above
+* The resistor sits on the vdd side so that lag has a dc path of its own. With
+* it on the stage1 side the first Newton step meets a singular matrix.
+xclag stage1 lag cap_cmim w=82u l=82u                  $ 10 pF
+xrlag lag vdd vss rppd w=1u l=200u                     $ 52 kOhm
 
-* fast clamp: comparator on fb against fast_ref, pulls the Miller node down
-* Acting on stage1 moves the pass gate at the Miller rate and leaves no wound-up state behind.
+* second stage
+* A resistive load to vdd keeps the gate a low-impedance node (pole near 20 MHz)
+* and refers it to vdd, so the pass gate follows a supply step. We use no Miller
+* capacitor: with the big decoupling the output pole is the dominant one.
+xms gate stage1 vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8 $ small gate for a high stage1 pole
+xmg gate nbias vss vss sg13_hv_nmos w=120u l=2u ng=30  $ 150 uA at tt, 104 uA at ss_cold
+xrgate vdd gate vss rppd w=1u l=57u                    $ 15 kOhm, gate down to 0.14 V at ss_cold
+* The sink must exceed what the load resistor draws at the lowest gate voltage,
+* or xms cuts off and the loop opens (ss -40 C at 1.62 V is the hardest case).
+
+* fast clamp: comparator on fb against fast_ref, pulls stage1 down
+* Pulling stage1 down turns xms on, which lifts the pass gate without going
+* through the lag network.
 xmct clamp_tail pbias vdd vdd sg13_hv_pmos w=32u l=2u ng=2   $ 20 uA for a few ns of delay
 xmca sense fb clamp_tail clamp_tail sg13_hv_pmos w=4u l=0.5u
 xmcb trip fast_ref clamp_tail clamp_tail sg13_hv_pmos w=4u l=0.5u
@@ -62,14 +80,17 @@ xmcn2 trip sense vss vss sg13_hv_nmos w=4u l=0.5u
 xmxc stage1 trip vss vss sg13_hv_nmos w=8u l=0.5u
 
 * pass device
-xmp vreg gate vdd vdd sg13_hv_pmos w=360u l=0.4u ng=36  $ W/L 900: 4 mA at 0.1 V drop, ss -40 C, 1.62 V
+xmp vreg gate vdd vdd sg13_hv_pmos w=440u l=0.4u ng=44  $ W/L 1100: 4 mA at 0.11 V drop, ss -40 C, 1.62 V
 
-* decoupling, 29 pF
-* More would pull the vreg pole below the loop crossing at 1 mA.
-xcd1 vreg vss cap_cmim w=70u l=70u
-xcd2 vreg vss cap_cmim w=70u l=70u
-xcd3 vreg vss cap_cmim w=70u l=70u
-xcd4 vreg vss cap_cmim w=70u l=70u
+* decoupling, lv NMOS gate capacitance
+* 409600 um2 at 12.2 to 12.8 fF/um2 gives 5.0 nF (ss -40 C) to 5.2 nF (ff 125 C).
+* The filter's supply current follows the signal envelope. With the loop, this
+* capacitance holds vreg within 6 Ohm at 4 MHz, where two-tone IM3 is made.
+* Gate leakage is 0.06 mA at tt and 0.4 mA at ff 125 C.
+xcd1 vss vreg vss vss sg13_lv_nmos w=10240u l=10u ng=1024
+xcd2 vss vreg vss vss sg13_lv_nmos w=10240u l=10u ng=1024
+xcd3 vss vreg vss vss sg13_lv_nmos w=10240u l=10u ng=1024
+xcd4 vss vreg vss vss sg13_lv_nmos w=10240u l=10u ng=1024
 
 * feedback divider, alpha = 3/10 from equal units
 xrd1 vreg div1 vss rppd w=1u l=57u                     $ 15 kOhm units, 6.7 uA at 1.0 V
@@ -84,11 +105,15 @@ xrd9 div8 div9 vss rppd w=1u l=57u
 xrd10 div9 vss vss rppd w=1u l=57u
 * The loop probe goes across xrf, where the loop only drives a gate.
 xrf fb fb_in vss rppd w=1u l=57u
+* Feed-forward lead, zero near 2.5 MHz. More costs the tuning loop phase,
+* because vref then sees a falling vreg gain above 1 MHz.
+xcff vreg fb cap_cmim w=20u l=20u                      $ 0.6 pF
 
 * wire loads
 xcw1 gate vss cparasitic c=20f
 xcw2 vreg vss cparasitic c=50f
 xcw3 stage1 vss cparasitic c=5f
 xcw4 fb vss cparasitic c=5f
+xcw5 lag vss cparasitic c=65f                          $ bottom plate of xclag
 
 .ends ldo
