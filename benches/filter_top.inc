@@ -29,6 +29,9 @@ rsin ain in_in 500
 rsqp aqp in_qp 500
 rsqn aqn in_qn 500
 
+* a start for the operating point, which is delicate at ss_cold
+.nodeset v(xdut.vreg)=1.03 v(xdut.vref)=0.31 v(xdut.vcm)=0.45
+
 xdut vdd 0 in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn trim3 trim2 trim1 trim0 rref_p rref_n aureate_ladder
 
 * ADC inputs
