@@ -25,7 +25,7 @@ First review
        cells need and the loops have nothing to regulate.
      - serious
      - Long-channel cells need only about 1.06 V at ss_cold. The hv PMOS pass
-       device is W/L 900, sized for 4 mA at 0.115 V with its gate at 0 V.
+       device is W/L 1100, which gives 0.112 V of dropout at 4 mA.
      - row ``regulator_dropout`` (ldo_dropout at ss_cold, 4 mA);
        locked ``regulator_stability`` and ``tuning_stability`` at ss_cold
    * - 2
@@ -42,8 +42,8 @@ First review
        vreg down, so an open-Rref test passes without any clamp.
      - serious
      - gm_tune clamps vref at 0.225 vdd, and the regulator clamps its own
-       target and has a fast comparator that pulls the Miller node when vreg
-       overshoots.
+       target (1.37 to 1.50 V over corners) and has a fast comparator that
+       pulls its first stage down when vreg overshoots.
      - rows ``rref_short_clamp`` and ``rref_short_peak`` (Rref shorted, every
        corner), ``regulator_clamp`` and ``regulator_clamp_high_supply``
    * - 4
@@ -134,9 +134,11 @@ Second review
      - The clamp limits only the regulator's target, so vreg can follow vdd
        past the lv limit while the loop recovers during a ramp or a dip.
      - serious
-     - Fast comparator in the regulator acting on the Miller node.
-     - rows ``regulator_clamp`` and ``regulator_clamp_high_supply`` (the second
-       is missed at ss, -40 C, 1.98 V and is pending)
+     - Fast comparator in the regulator acting on its first stage, a clamp
+       level made flat over temperature, a soft start of the clamp reference
+       and 5 nF of decoupling. The worst peak is 1.508 V (ss, -40 C, 1.98 V,
+       vref stuck high).
+     - rows ``regulator_clamp`` and ``regulator_clamp_high_supply``
    * - 3
      - The offset of the summing integrator, referred to dV through the
        dividers, is about three times the budget, and the replica's own offset

@@ -44,7 +44,15 @@ onoise_total into nan. The noise bench integrates the output spectrum itself.
 so the filter's supply current follows the envelope of a two-tone signal
 (4 MHz for tones at 18 and 22 MHz). Through the regulator's output impedance
 this put 12.8 mV of ripple on vreg, which modulates every cell's g. IM3 of the
-whole circuit was -29.7 dBc at tt against -44.8 dBc with an ideal vreg.
+whole circuit was -29.7 dBc at tt against -44.8 dBc with an ideal vreg. The
+regulator now carries 5 nF of lv NMOS gate capacitance on vreg (0.41 mm2 of
+gate) and an output-pole-dominant loop, which holds vreg within 8 Ohm from 2
+to 10 MHz. IM3 is -43.4 dBc at tt, -40.5 at ss_cold and -36.2 at ff_hot.
+
+**IM3 at ff_hot set by the cells.** With an ideal vreg the whole circuit still
+gives -36.4 dBc at ff, 125 C, and halving the tones improves it by 13 dB, so
+it is the cells' own third-order term. More margin there needs a change in the
+unit cell (more overdrive), not in the regulator. Still open as margin only.
 
 Regulator
 ---------
@@ -64,15 +72,49 @@ first stage, PMOS second stage), so the pass gate follows a supply step.
 
 **Relaxation oscillation with vref stuck high.** The first fast clamp pulled
 the pass gate up directly and fought the amplifier, which wound up meanwhile.
-The clamp now pulls the Miller node.
+The clamp now pulls the first stage down instead.
 
 **Clamp half on at ff, 125 C.** A narrow mirror at 60 uA left the comparator
 output at 0.4 V, which pulled vreg down to 0.87 V. The mirror is 4 um wide and
 the tail 20 uA.
 
-**Clamp level tracks an hv NMOS Vgs.** It spans 1.27 V (ff, 125 C) to 1.48 V
-(ss, -40 C), which leaves no room for the overshoot of a supply dip at ss,
--40 C and 1.98 V (1.662 V). Still open.
+**Clamp level tracks an hv NMOS Vgs.** It spanned 1.27 V (ff, 125 C) to
+1.48 V (ss, -40 C), which left no room for the overshoot of a supply dip at
+ss, -40 C and 1.98 V (1.662 V), and the soft min(vref, clamp_ref) knee cut the
+vref-to-vreg gain to 2.2 at ff, 125 C. A 31 kOhm source resistor under the
+replica diode flattens the level over temperature (1.37 to 1.50 V), a 2.4 pF
+capacitor on clamp_ref gives a soft start of about 1 us, and the input pair
+runs in weak inversion for a sharper knee. The peak at ss, -40 C, 1.98 V is
+now 1.508 V.
+
+**Miller loop with 5 nF on vreg.** Once the decoupling was added, the vreg
+pole (about 375 kHz) fell below the crossover and left 24 deg of margin with
+a 150 Ohm impedance peak at 450 kHz. The loop is now output-pole dominant: a
+lag network (10 pF, then 52 kOhm to vdd) makes the first stage an integrator
+below 300 kHz, and a resistor-loaded second stage keeps the gate pole near
+20 MHz.
+
+**Local resonance from a large Miller zero resistor.** A stage-2 resonance
+near 20 to 35 MHz left 8 dB of gain margin. Dropping the Miller capacitor for
+the resistive gate load removed it.
+
+**Second stage cut off at ss_cold.** An 88 uA sink was smaller than the gate
+load's current, so the second stage cut off and the loop opened. The sink is
+now 150 uA at tt (104 uA at ss_cold).
+
+**Operating point fell back to a transient solution.** Two 1.5 fF bypass
+capacitors left on nbias and ncasc from an experiment made the whole-circuit
+operating point at ss_cold fall back on ngspice's transient method, with vreg
+at 1.07 to 1.19 V. They were removed, and the benches now give the operating
+point a start (nodeset) and stop when vreg is outside 0.9 to 1.2 V.
+
+**Dropout bench read the clamp.** With the clamp at 1.50 V below vdd at
+ss_cold, ldo_dropout measured the clamp level. The bench now holds clamp_ref
+at 0.6 V.
+
+**Soft start sizing.** 3.75 pF on clamp_ref made tune_start 4 us slower at
+ss_cold, because the integrator wound up deeper while vreg lagged, and 1.35 pF
+let vreg overshoot by 22% at power-up. 2.4 pF is used.
 
 Tuning loop
 -----------

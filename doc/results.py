@@ -1,6 +1,7 @@
-"""Write the README's results table from a sign-off run's spec/values.csv.
+"""Write the results table of the README and the datasheet from a sign-off run's spec/values.csv.
 
-Generator of the table between the results markers in README.md; run by
+Generator of the tables between the results markers in README.md and
+doc/datasheet.md; run by
 `make readme` after `make signoff`.
 """
 
@@ -56,9 +57,9 @@ for name, row in rows.items():
     lines.append(f"| {name} | {kind}{limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                  + f" | {bench}{samples} | {', '.join(sorted(views[name]))} |")
 
-readme = root / "README.md"
-text = readme.read_text()
 start, end = "<!-- results: made by doc/results.py -->", "<!-- end of results -->"
-head, rest = text.split(start)
-_, tail = rest.split(end)
-readme.write_text(head + start + "\n" + "\n".join(lines) + "\n" + end + tail)
+for document in (root / "README.md", root / "doc/datasheet.md"):
+    text = document.read_text()
+    head, rest = text.split(start)
+    _, tail = rest.split(end)
+    document.write_text(head + start + "\n" + "\n".join(lines) + "\n" + end + tail)
