@@ -139,6 +139,20 @@ def band_edges(frequency, power_pos):
     return _finite(lower, "lower -3 dB edge"), _finite(upper, "upper -3 dB edge")
 
 
+def complex_axis(frequency, power_pos, power_neg):
+    """One response over negative and positive frequency.
+
+    The negative stimulus at f is the filter's response at -f, so a filter that
+    has moved to the image side is still found, at a negative centre.
+    """
+    frequency, power_pos, power_neg = (np.asarray(x, dtype=float) for x in (frequency, power_pos, power_neg))
+    if not (frequency.shape == power_pos.shape == power_neg.shape):
+        raise MeasureError("responses and frequency differ in length")
+    below = frequency > 0 if frequency.size and frequency[0] == 0 else slice(None)
+    return (np.concatenate([-frequency[below][::-1], frequency]),
+            np.concatenate([power_neg[below][::-1], power_pos]))
+
+
 def centre_frequency(frequency, power_pos):
     """Midpoint of the half-power edges of the positive response."""
     lower, upper = band_edges(frequency, power_pos)

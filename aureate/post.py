@@ -47,12 +47,16 @@ def ac_responses(folder):
 
 
 def trimmed(folder):
-    """The nearest code, every code's centre frequency, and all responses."""
+    """The nearest code, every code's centre frequency, and all responses.
+
+    The centre is taken over negative and positive frequency together, so that
+    a filter shifted the wrong way reads as a centre near -20 MHz.
+    """
     responses = ac_responses(folder)
     centres = {}
-    for code, (frequency, positive, _) in responses.items():
+    for code, (frequency, positive, negative) in responses.items():
         try:
-            centres[code] = measure.centre_frequency(frequency, positive)
+            centres[code] = measure.centre_frequency(*measure.complex_axis(frequency, positive, negative))
         except MeasureError as error:
             raise MeasureError(f"code {code}: {error}") from None
     return measure.nearest_code(centres), centres, responses

@@ -590,6 +590,34 @@ def test_post_ac_faults_fail(tmp_path, monkeypatch, capsys, bench, fault):
     assert len(err.splitlines()) == 1
 
 
+def test_complex_axis_joins_both_sides():
+    f = np.array([0.0, 1.0, 2.0]) * MHZ
+    axis, power = measure.complex_axis(f, [0.0, 2.0, 3.0], [0.0, 5.0, 7.0])
+    assert list(axis / MHZ) == [-2.0, -1.0, 0.0, 1.0, 2.0]
+    assert list(power) == [7.0, 5.0, 0.0, 2.0, 3.0]
+
+
+def test_complex_axis_keeps_a_sweep_that_starts_above_zero():
+    f = np.array([1.0, 2.0]) * MHZ
+    axis, power = measure.complex_axis(f, [2.0, 3.0], [5.0, 7.0])
+    assert list(axis / MHZ) == [-2.0, -1.0, 1.0, 2.0]
+    assert list(power) == [7.0, 5.0, 2.0, 3.0]
+
+
+def test_complex_axis_lengths_must_agree():
+    with pytest.raises(MeasureError):
+        measure.complex_axis([1.0, 2.0], [1.0], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("centre", [-20e6, -18.5e6])
+def test_post_f0_finds_a_filter_on_the_image_side(tmp_path, monkeypatch, capsys, centre):
+    for code in (7, 8):
+        write_code(tmp_path, code, centre)
+    status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "f0")
+    assert status == 0
+    assert figures["f0_untrimmed_mhz"] == pytest.approx(centre / 1e6, abs=1e-3)
+
+
 def test_post_f0_needs_code_8(tmp_path, monkeypatch, capsys):
     write_code(tmp_path, 9, 20e6)
     status, figures, err = run_post(monkeypatch, capsys, tmp_path, "f0")
