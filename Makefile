@@ -4,7 +4,7 @@ PYTHON ?= python3
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
 BLOCK_BENCHES := gm_cell trim_span reg_loop ldo_dropout ldo_clamp tune_loop tune_start clamp
 
-.PHONY: setup results blocks test signoff plots readme
+.PHONY: setup results blocks test signoff plots readme crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -38,3 +38,7 @@ plots: setup
 # the README's results table, from the last sign-off run
 readme:
 	$(PYTHON) doc/results.py build/signoff/aureate_ladder/spec/values.csv
+
+# the blocks' shortest benches at the crossings of the specification's ranges, recorded in doc/crossings.md
+crossings: setup
+	$(PYTHON) doc/crossings.py

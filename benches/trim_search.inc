@@ -35,7 +35,7 @@ foreach step 0 -1 0 1
 
     alter @vaqp[acphase] = -90
     alter @vaqn[acphase] = 90
-    ac lin 161 0 40meg
+    ac lin 241 0 60meg
     let yi_pos = v(out_ip)-v(out_in)
     let yq_pos = v(out_qp)-v(out_qn)
     let dbp = 10*log10(mag(yi_pos)^2 + mag(yq_pos)^2)
@@ -60,7 +60,7 @@ foreach step 0 -1 0 1
 
     alter @vaqp[acphase] = 90
     alter @vaqn[acphase] = -90
-    ac lin 161 0 40meg
+    ac lin 241 0 60meg
     let yi_neg = v(out_ip)-v(out_in)
     let yq_neg = v(out_qp)-v(out_qn)
     let yi_pos = {$posplot}.yi_pos
