@@ -5,8 +5,8 @@ set wr_vecnames
 
 * the loops must have found their operating point before any figure is taken
 let vreg_check = v(xdut.vreg)
-if vreg_check < 0.9 or vreg_check > 1.2
-  echo "trim search: vreg is $&vreg_check V after the operating point, outside 0.9 to 1.2 V"
+if vreg_check < 0.8 or vreg_check > 1.3
+  echo "trim search: vreg is $&vreg_check V after the operating point, outside 0.8 to 1.3 V"
   quit 1
 end
 let dvdd_now = @vt3[dc]

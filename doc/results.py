@@ -6,6 +6,7 @@ doc/datasheet.md; run by
 """
 
 import csv
+import subprocess
 import sys
 import tomllib
 from collections import defaultdict
@@ -20,20 +21,28 @@ for name in ("signoff/aureate_ladder.limits.toml", "signoff/aureate_ladder.toml"
     for row in tomllib.loads((root / name).read_text()).get("spec", []):
         rows[row["name"]] = row
 
-worst = defaultdict(dict)
+low = defaultdict(dict)
+high = defaultdict(dict)
 views = defaultdict(set)
 with open(values_csv, newline="") as stream:
     for record in csv.DictReader(stream):
-        row = rows.get(record["row"])
-        if row is None or not record["value"]:
+        if record["row"] not in rows or not record["value"]:
             continue
-        corner = record["where"].split()[0]
+        corner = record["where"].split()[0].rstrip(",")
         value = float(record["value"])
-        low = "min" in row and "max" not in row
-        held = worst[record["row"]].get(corner)
-        if held is None or (value < held if low else value > held):
-            worst[record["row"]][corner] = value
+        low[record["row"]][corner] = min(value, low[record["row"]].get(corner, value))
+        high[record["row"]][corner] = max(value, high[record["row"]].get(corner, value))
         views[record["row"]].add(record["netlist"])
+
+
+def shown(row, name, corner):
+    """The worst value at a corner; both ends for a row with two limits."""
+    if corner not in low[name]:
+        return ""
+    least, greatest = low[name][corner], high[name][corner]
+    if "min" in row and "max" in row and least != greatest:
+        return f"{least:.4g} to {greatest:.4g}"
+    return f"{least:.4g}" if "min" in row and "max" not in row else f"{greatest:.4g}"
 
 
 def limit(row):
@@ -46,13 +55,18 @@ def limit(row):
     return "quoted"
 
 
-lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |", "|---|---|---|---|---|---|---|---|"]
+commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
+dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "signoff"],
+                       cwd=root, capture_output=True, text=True).stdout.strip()
+lines = [f"Sign-off run of commit {commit or 'unknown'}" + (" with uncommitted changes" if dirty else "") + ".", "",
+         "| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |", "|---|---|---|---|---|---|---|---|"]
 for name, row in rows.items():
-    if name not in worst:
+    if name not in low:
         continue
-    cells = [f"{worst[name][corner]:.4g}" if corner in worst[name] else "" for corner in corners]
+    cells = [shown(row, name, corner) for corner in corners]
     bench = row["figure"].split(".")[0]
-    samples = f", worst of {row['samples']} draws" if "samples" in row else ""
+    spread = "range" if "min" in row and "max" in row else "worst"
+    samples = f", {row.get('statistic', spread)} of {row['samples']} draws" if "samples" in row else ""
     kind = "stretch, " if row.get("stretch") and "min" in row else ""
     lines.append(f"| {name} | {kind}{limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                  + f" | {bench}{samples} | {', '.join(sorted(views[name]))} |")

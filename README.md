@@ -27,7 +27,41 @@ aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz l
 
 ## Results
 
-RESULTS_TABLE
+The table is made by doc/results.py from the last whole sign-off run (`signoff run signoff/aureate_ladder.toml`, kept in build/signoff/aureate_ladder/spec/values.csv). Every figure comes from the schematic netlists (no layout is drawn yet), at the corner of its column; a row with draws shows the worst of its mismatch samples. Rows with no value in a column are not run at that corner. The rows that are missed stand in signoff/pending with their reasons.
+
+<!-- results: made by doc/results.py -->
+Sign-off run of commit a3ee6c5 with uncommitted changes.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
+|---|---|---|---|---|---|---|---|
+| image_rejection | at least 30 | dB | 35.94 | 35.86 | 35.36 | irr, worst of 10 draws | schematic |
+| centre_frequency | 19.2 to 20.8 | MHz | 20.28 | 19.99 | 19.94 | f0 | schematic |
+| gain_ripple | at most 1.5 | dB | 1.239 | 0.9669 | 1.386 | ripple | schematic |
+| im3 | at most -35 | dBc | -43.43 | -40.47 | -36.18 | im3 | schematic |
+| output_noise | at most 300 | uV | 136.9 | 144.2 | 133 | noise | schematic |
+| supply_current | at most 5 | mA | 3.141 |  |  | idd | schematic |
+| image_rejection_stretch | stretch, at least 38 | dB | 35.94 | 35.86 | 35.36 | irr, worst of 10 draws | schematic |
+| centre_frequency_untrimmed | quoted | MHz | 19.72 | 18.28 | 21.51 | f0 | schematic |
+| function_typical | at least 30 | dB | 36.02 |  |  | func | schematic |
+| function | at least 30 | dB | 36.02 | 36.41 | 35.64 | func | schematic |
+| startup | at most 50 | us | 14.54 | 23.04 | 12.59 | func | schematic |
+| regulator_stability | at least 45 | deg | 75.87 | 87.19 | 70.17 | reg_loop | schematic |
+| tuning_stability | at least 45 | deg | 79.84 | 80.6 | 81.21 | tune_loop | schematic |
+| unit_output_conductance | 0 to 0.5 | % | 0.7438 | 0.1426 | 1.749 | gm_cell | schematic |
+| unit_matching | at most 0.01 |  | 0.004198 |  |  | gm_match, sigma/mean of 200 draws | schematic |
+| trim_span_low | at most -19.5 | % | -20.18 |  |  | trim_span | schematic |
+| trim_span_high | at least 19.5 | % | 20.17 |  |  | trim_span | schematic |
+| trim_step_min | at least 0.85 | LSB | 0.9998 | 1.101 | 0.8988 | trim_span | schematic |
+| trim_step_max | at most 1.15 | LSB | 1.027 | 1.128 | 0.9251 | trim_span | schematic |
+| regulator_dropout | at most 0.15 | V |  | 0.112 |  | ldo_dropout | schematic |
+| regulator_clamp | at most 1.55 | V | 1.442 | 1.5 | 1.386 | ldo_clamp | schematic |
+| regulator_clamp_high_supply | at most 1.55 | V | 1.446 | 1.508 | 1.386 | ldo_clamp | schematic |
+| rref_short_clamp | at most 1.55 | V | 1.286 | 1.213 | 1.294 | clamp | schematic |
+| rref_short_peak | at most 1.55 | V | 1.286 | 1.213 | 1.297 | clamp | schematic |
+| tuning_startup | at most 35 | us | 15.17 | 25.98 | 13.21 | tune_start | schematic |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.81 to 20.23 |  |  | f0, worst of 10 draws | schematic |
+| trim_headroom | 1 to 14 |  | 7 to 9 |  |  | f0, worst of 10 draws | schematic |
+<!-- end of results -->
 
 ## Running it
 
@@ -51,4 +85,4 @@ The project needs the `signoff` command, which is installed on the project's mac
 | aureate/ | the measurement code (image rejection, centre frequency, ripple, IM3, transient function) that the benches' post steps call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs (cases/) and the planted faults (faults/) |
-| doc/ | the design review, the design failures met, and the datasheet |
+| doc/ | the datasheet, the design review, the design failures met, the crossing runs, and the generators of the plots and tables |
