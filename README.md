@@ -8,7 +8,7 @@ aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz l
                     │     │ each node is a pole_pair: I and Q trim_cap      │     (ADC, 2 pF a pin)
  trim3..trim0 ──────┼───► │ arrays and two 2g cross-coupling cells          │
                     │     └───────────────────────▲─────────────────────────┘
-                 vcm│                             │ vreg (1.01 to 1.06 V)
+                 vcm│                             │ vreg (0.88 to 1.07 V)
  rref_p ─┐   ┌──────┴─────────┐  vref  ┌──────────┴────────────┐
   5.0 k  ├──►│ gm_tune        ├───────►│ ldo: Miller error amp │◄── vdd 1.62 to 1.98 V
  rref_n ─┘   │ replica + int. │        │ hv PMOS pass, clamp   │
@@ -30,7 +30,7 @@ aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz l
 The table is made by doc/results.py from the last whole sign-off run (`signoff run signoff/aureate_ladder.toml`, kept in build/signoff/aureate_ladder/spec/values.csv). Every figure comes from the schematic netlists (no layout is drawn yet), at the corner of its column; a row with draws shows the worst of its mismatch samples. Rows with no value in a column are not run at that corner. The rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit a3ee6c5 with uncommitted changes.
+Sign-off run of commit e229abe.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -59,8 +59,8 @@ Sign-off run of commit a3ee6c5 with uncommitted changes.
 | rref_short_clamp | at most 1.55 | V | 1.286 | 1.213 | 1.294 | clamp | schematic |
 | rref_short_peak | at most 1.55 | V | 1.286 | 1.213 | 1.297 | clamp | schematic |
 | tuning_startup | at most 35 | us | 15.17 | 25.98 | 13.21 | tune_start | schematic |
-| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.81 to 20.23 |  |  | f0, worst of 10 draws | schematic |
-| trim_headroom | 1 to 14 |  | 7 to 9 |  |  | f0, worst of 10 draws | schematic |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.81 to 20.23 | 19.69 to 20.27 | 19.82 to 20.24 | f0, range of 10 draws | schematic |
+| trim_headroom | 1 to 14 |  | 7 to 9 | 4 to 6 | 10 to 12 | f0, range of 10 draws | schematic |
 <!-- end of results -->
 
 ## Running it

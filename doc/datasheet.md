@@ -17,8 +17,9 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 | Load | 2 pF a pin (ADC) |
 | Trim | 4 bits, static, 1.2 V CMOS levels; one LSB is 2.67% of node capacitance |
 | Output common mode | about 0.45 V |
-| Regulated cell supply vreg | 1.01 V (tt) to 1.06 V (ss, -40 C), clamped below 1.55 V |
-| Start-up | vreg within 1% of its final value 15 to 22 us after the start of a 10 us supply ramp |
+| Regulated cell supply vreg | 0.88 V (ff, -40 C) to 1.06 V (ss, -40 C), 1.01 V at tt; the regulator's target is clamped at 1.37 to 1.50 V |
+| Decoupling on vreg | 5 nF of lv NMOS gate capacitance inside the regulator (0.41 mm2 of gate), which holds vreg within 8 Ohm from 2 to 10 MHz against the filter's envelope current |
+| Start-up | vreg within 1% of its final value 12.6 to 23 us after the start of a 10 us supply ramp (func bench) |
 
 ## Pins
 
@@ -33,7 +34,7 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit a3ee6c5 with uncommitted changes.
+Sign-off run of commit e229abe.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -62,8 +63,8 @@ Sign-off run of commit a3ee6c5 with uncommitted changes.
 | rref_short_clamp | at most 1.55 | V | 1.286 | 1.213 | 1.294 | clamp | schematic |
 | rref_short_peak | at most 1.55 | V | 1.286 | 1.213 | 1.297 | clamp | schematic |
 | tuning_startup | at most 35 | us | 15.17 | 25.98 | 13.21 | tune_start | schematic |
-| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.81 to 20.23 |  |  | f0, worst of 10 draws | schematic |
-| trim_headroom | 1 to 14 |  | 7 to 9 |  |  | f0, worst of 10 draws | schematic |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.81 to 20.23 | 19.69 to 20.27 | 19.82 to 20.24 | f0, range of 10 draws | schematic |
+| trim_headroom | 1 to 14 |  | 7 to 9 | 4 to 6 | 10 to 12 | f0, range of 10 draws | schematic |
 <!-- end of results -->
 
 ## Plots
