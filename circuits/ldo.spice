@@ -53,16 +53,17 @@ xmc2 stage1 ncasc fold_out vss sg13_hv_nmos w=4u l=1u
 xml1 mirror mirror vdd vdd sg13_hv_pmos w=4u l=1u
 xml2 stage1 mirror vdd vdd sg13_hv_pmos w=4u l=1u
 
-* lag network: integrator below 300 kHz, flat gain of gm1 x 52 kOhm above
-* The resistor sits on the vdd side so that lag has a dc path of its own. With
-* it on the stage1 side the first Newton step meets a singular matrix.
-xclag stage1 lag cap_cmim w=82u l=82u                  $ 10 pF
-xrlag lag vdd vss rppd w=1u l=200u                     $ 52 kOhm
+* Miller compensation of the second stage, with a nulling resistor
+* Seen from stage1 the 0.9 pF, times the second stage's gain, makes an
+* integrator at low frequency, and the 240 kOhm, divided by that gain, leaves
+* a flat gain above it, near 300 kHz. With 5 nF on vreg the output pole is
+* then the one that shapes the crossing, at 3 to 8 MHz.
+xcc stage1 miller cap_cmim w=24.5u l=24.5u             $ 0.9 pF
+xrz miller gate vss rhigh w=0.5u l=80u                 $ 240 kOhm
 
 * second stage
 * A resistive load to vdd keeps the gate a low-impedance node (pole near 20 MHz)
-* and refers it to vdd, so the pass gate follows a supply step. We use no Miller
-* capacitor: with the big decoupling the output pole is the dominant one.
+* and refers it to vdd, so the pass gate follows a supply step.
 xms gate stage1 vdd vdd sg13_hv_pmos w=32u l=0.5u ng=8 $ small gate for a high stage1 pole
 xmg gate nbias vss vss sg13_hv_nmos w=120u l=2u ng=30  $ 150 uA at tt, 104 uA at ss_cold
 xrgate vdd gate vss rppd w=1u l=57u                    $ 15 kOhm, gate down to 0.14 V at ss_cold
@@ -71,7 +72,7 @@ xrgate vdd gate vss rppd w=1u l=57u                    $ 15 kOhm, gate down to 0
 
 * fast clamp: comparator on fb against fast_ref, pulls stage1 down
 * Pulling stage1 down turns xms on, which lifts the pass gate without going
-* through the lag network.
+* through the Miller network.
 xmct clamp_tail pbias vdd vdd sg13_hv_pmos w=32u l=2u ng=2   $ 20 uA for a few ns of delay
 xmca sense fb clamp_tail clamp_tail sg13_hv_pmos w=4u l=0.5u
 xmcb trip fast_ref clamp_tail clamp_tail sg13_hv_pmos w=4u l=0.5u
@@ -114,6 +115,6 @@ xcw1 gate vss cparasitic c=20f
 xcw2 vreg vss cparasitic c=50f
 xcw3 stage1 vss cparasitic c=5f
 xcw4 fb vss cparasitic c=5f
-xcw5 lag vss cparasitic c=65f                          $ bottom plate of xclag
+xcw5 miller vss cparasitic c=5f
 
 .ends ldo

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the
+The plan went through two reviews before design work, each working only from the
 requirements and the plan. Each finding below names the failing case, how
 serious it is, what was done about it and which run or row now covers it. Rows
 are those of ``signoff/aureate_ladder.toml`` (our own) and of the locked limits
@@ -71,8 +71,10 @@ First review
    * - 7
      - CI time: a long transient at a fine step takes over 20 minutes.
      - serious
-     - func keeps its tones off until 30 us, lets the step grow during
-       start-up, and measures two windows of 1 us.
+     - func keeps its tones off until 30 us and measures two windows of 1 us.
+       Its step stays at 1 ns throughout, which the whole circuit affords
+       (about 33,000 points); the whole sign-off run took 293 s on 8 cores
+       in a clean clone.
      - the wall time that ``.ci/run`` prints
    * - 8
      - Flipping only the Q to I coupling moves every pole into the right

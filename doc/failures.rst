@@ -46,8 +46,9 @@ so the filter's supply current follows the envelope of a two-tone signal
 this put 12.8 mV of ripple on vreg, which modulates every cell's g. IM3 of the
 whole circuit was -29.7 dBc at tt against -44.8 dBc with an ideal vreg. The
 regulator now carries 5 nF of lv NMOS gate capacitance on vreg (0.41 mm2 of
-gate) and an output-pole-dominant loop, which holds vreg within 8 Ohm from 2
-to 10 MHz. IM3 is -43.4 dBc at tt, -40.5 at ss_cold and -36.2 at ff_hot.
+gate) and a loop that the output pole shapes, which held vreg within 8 Ohm
+from 2 to 10 MHz. IM3 is -42.9 dBc at tt, -40.9 at ss_cold and -35.9 at
+ff_hot with the final Miller network.
 
 **IM3 at ff_hot set by the cells.** With an ideal vreg the whole circuit still
 gives -36.4 dBc at ff, 125 C, and halving the tones improves it by 13 dB, so
@@ -87,16 +88,23 @@ capacitor on clamp_ref gives a soft start of about 1 us, and the input pair
 runs in weak inversion for a sharper knee. The peak at ss, -40 C, 1.98 V is
 now 1.508 V.
 
-**Miller loop with 5 nF on vreg.** Once the decoupling was added, the vreg
-pole (about 375 kHz) fell below the crossover and left 24 deg of margin with
-a 150 Ohm impedance peak at 450 kHz. The loop is now output-pole dominant: a
-lag network (10 pF, then 52 kOhm to vdd) makes the first stage an integrator
-below 300 kHz, and a resistor-loaded second stage keeps the gate pole near
-20 MHz.
+**Miller loop with 5 nF on vreg.** Once the decoupling was added, the first
+Miller capacitor (4.5 pF with a 12 kOhm zero) put its dominant pole above the
+vreg pole (about 375 kHz), which left 24 deg of margin and a 150 Ohm impedance
+peak at 450 kHz. A lag network on the first stage (10 pF, then 52 kOhm to vdd)
+made the output pole the one that shapes the crossing. Because the
+specification asks for a two-stage Miller amplifier, the lag network was then
+turned into its Miller equivalent: 0.9 pF across the second stage in series
+with a 240 kOhm nulling resistor. It gives 79 to 97 deg of margin and at least
+9.5 dB of gain margin at the corners and the crossings, and IM3 of -42.9, -40.9
+and -35.9 dBc (tt, ss_cold, ff_hot) against -43.4, -40.5 and -36.2 with the
+lag network.
 
 **Local resonance from a large Miller zero resistor.** A stage-2 resonance
-near 20 to 35 MHz left 8 dB of gain margin. Dropping the Miller capacitor for
-the resistive gate load removed it.
+near 20 to 35 MHz left 8 dB of gain margin. A resistive gate load, which keeps
+the gate a low-impedance node, removed it. The nulling resistor of the final
+Miller network is held near 240 kOhm for the same reason (1.2 MOhm gave no
+margin at all).
 
 **Second stage cut off at ss_cold.** An 88 uA sink was smaller than the gate
 load's current, so the second stage cut off and the loop opened. The sink is
