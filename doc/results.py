@@ -56,7 +56,7 @@ def limit(row):
 
 
 commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
-dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "signoff"],
+dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "aureate", "signoff/aureate_ladder.toml"],
                        cwd=root, capture_output=True, text=True).stdout.strip()
 lines = [f"Sign-off run of commit {commit or 'unknown'}" + (" with uncommitted changes" if dirty else "") + ".", "",
          "| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |", "|---|---|---|---|---|---|---|---|"]

@@ -30,23 +30,23 @@ aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz l
 The table is made by doc/results.py from the last whole sign-off run (`signoff run signoff/aureate_ladder.toml`, kept in build/signoff/aureate_ladder/spec/values.csv). Every figure comes from the schematic netlists (no layout is drawn yet), at the corner of its column; a row with draws shows the worst of its mismatch samples. Rows with no value in a column are not run at that corner. The rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit e229abe.
+Sign-off run of commit 9eff8c5.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
 | image_rejection | at least 30 | dB | 35.94 | 35.86 | 35.36 | irr, worst of 10 draws | schematic |
 | centre_frequency | 19.2 to 20.8 | MHz | 20.28 | 19.99 | 19.94 | f0 | schematic |
 | gain_ripple | at most 1.5 | dB | 1.239 | 0.9669 | 1.386 | ripple | schematic |
-| im3 | at most -35 | dBc | -43.43 | -40.47 | -36.18 | im3 | schematic |
+| im3 | at most -35 | dBc | -42.93 | -40.89 | -35.92 | im3 | schematic |
 | output_noise | at most 300 | uV | 136.9 | 144.2 | 133 | noise | schematic |
 | supply_current | at most 5 | mA | 3.141 |  |  | idd | schematic |
 | image_rejection_stretch | stretch, at least 38 | dB | 35.94 | 35.86 | 35.36 | irr, worst of 10 draws | schematic |
 | centre_frequency_untrimmed | quoted | MHz | 19.72 | 18.28 | 21.51 | f0 | schematic |
 | function_typical | at least 30 | dB | 36.02 |  |  | func | schematic |
 | function | at least 30 | dB | 36.02 | 36.41 | 35.64 | func | schematic |
-| startup | at most 50 | us | 14.54 | 23.04 | 12.59 | func | schematic |
-| regulator_stability | at least 45 | deg | 75.87 | 87.19 | 70.17 | reg_loop | schematic |
-| tuning_stability | at least 45 | deg | 79.84 | 80.6 | 81.21 | tune_loop | schematic |
+| startup | at most 50 | us | 14.93 | 23.88 | 12.97 | func | schematic |
+| regulator_stability | at least 45 | deg | 96.99 | 79.28 | 94.02 | reg_loop | schematic |
+| tuning_stability | at least 45 | deg | 80.13 | 82.02 | 81.41 | tune_loop | schematic |
 | unit_output_conductance | 0 to 0.5 | % | 0.7438 | 0.1426 | 1.749 | gm_cell | schematic |
 | unit_matching | at most 0.01 |  | 0.004198 |  |  | gm_match, sigma/mean of 200 draws | schematic |
 | trim_span_low | at most -19.5 | % | -20.18 |  |  | trim_span | schematic |
@@ -54,11 +54,11 @@ Sign-off run of commit e229abe.
 | trim_step_min | at least 0.85 | LSB | 0.9998 | 1.101 | 0.8988 | trim_span | schematic |
 | trim_step_max | at most 1.15 | LSB | 1.027 | 1.128 | 0.9251 | trim_span | schematic |
 | regulator_dropout | at most 0.15 | V |  | 0.112 |  | ldo_dropout | schematic |
-| regulator_clamp | at most 1.55 | V | 1.442 | 1.5 | 1.386 | ldo_clamp | schematic |
-| regulator_clamp_high_supply | at most 1.55 | V | 1.446 | 1.508 | 1.386 | ldo_clamp | schematic |
+| regulator_clamp | at most 1.55 | V | 1.441 | 1.501 | 1.377 | ldo_clamp | schematic |
+| regulator_clamp_high_supply | at most 1.55 | V | 1.445 | 1.506 | 1.377 | ldo_clamp | schematic |
 | rref_short_clamp | at most 1.55 | V | 1.286 | 1.213 | 1.294 | clamp | schematic |
-| rref_short_peak | at most 1.55 | V | 1.286 | 1.213 | 1.297 | clamp | schematic |
-| tuning_startup | at most 35 | us | 15.17 | 25.98 | 13.21 | tune_start | schematic |
+| rref_short_peak | at most 1.55 | V | 1.286 | 1.213 | 1.296 | clamp | schematic |
+| tuning_startup | at most 35 | us | 15.6 | 26.95 | 13.64 | tune_start | schematic |
 | centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.81 to 20.23 | 19.69 to 20.27 | 19.82 to 20.24 | f0, range of 10 draws | schematic |
 | trim_headroom | 1 to 14 |  | 7 to 9 | 4 to 6 | 10 to 12 | f0, range of 10 draws | schematic |
 <!-- end of results -->
