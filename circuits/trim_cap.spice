@@ -10,7 +10,8 @@ xrp p pc vss rppd w=4u l=0.28u
 xrn n nc vss rppd w=4u l=0.28u
 
 * fixed part, two halves turned opposite ways so p and n see the same plates
-* 2 x 387 fF, the share that node 3 (the heaviest node) leaves of 0.8 C_nom
+* 2 x 387 fF, node 3's share of 0.8 C_nom, trimmed so that code 8 gives
+* 19.7 MHz at tt (1.3% below 20 MHz, as the capacitor law puts it)
 xf1 pc nc cap_cmim w=16.0u l=16.0u
 xf2 nc pc cap_cmim w=16.0u l=16.0u
 
@@ -56,8 +57,8 @@ xb3n5 nc b3n cap_cmim w=10.8u l=10.8u
 xb3n6 nc b3n cap_cmim w=10.8u l=10.8u
 xb3n7 nc b3n cap_cmim w=10.8u l=10.8u
 xb3n8 nc b3n cap_cmim w=10.8u l=10.8u
-* one 5 um finger a unit keeps R*C per bit equal; the series loss of the
-* whole bank at 20 MHz stays near 0.25% of g with 1.08 V on the gates
+* one 5 um finger a unit keeps R*C per bit equal; by hand estimate the series
+* loss of the whole bank at 20 MHz is near 0.25% of g with 1.08 V on the gates
 xs3p b3p t3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xs3n b3n t3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 

@@ -138,7 +138,7 @@ Second review
      - serious
      - Fast comparator in the regulator acting on its first stage, a clamp
        level made flat over temperature, a soft start of the clamp reference
-       and 5 nF of decoupling. The worst peak is 1.508 V (ss, -40 C, 1.98 V,
+       and 5 nF of decoupling. The worst peak is 1.506 V in the sign-off run of 9eff8c5 (ss, -40 C, 1.98 V,
        vref stuck high).
      - rows ``regulator_clamp`` and ``regulator_clamp_high_supply``
    * - 3

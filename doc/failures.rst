@@ -27,7 +27,8 @@ about 0.15 ns (1.1 deg at 21 MHz). In the complex filter this acts as Q
 enhancement: the -3 dB band shrank from 20 to 19.0 MHz and the ripple at the
 nearest code reached 1.56 dB. A series rppd with every node capacitor (36 Ohm
 a side in the trim array, 57 and 42 Ohm with the node pads) adds a phase lead
-near 0.1 ns. Ripple at tt dropped to 1.22 dB.
+near 0.1 ns. Ripple at tt dropped to 1.22 dB with a stand-in regulator, and
+reads 1.24 dB in the sign-off run of 9eff8c5.
 
 **Passband tilt from node 2.** Node 2 was about 3% light, which shifts its
 own pole pair upward and tilts the passband. We added 50 fF to its pad.
@@ -86,7 +87,8 @@ vref-to-vreg gain to 2.2 at ff, 125 C. A 31 kOhm source resistor under the
 replica diode flattens the level over temperature (1.37 to 1.50 V), a 2.4 pF
 capacitor on clamp_ref gives a soft start of about 1 us, and the input pair
 runs in weak inversion for a sharper knee. The peak at ss, -40 C, 1.98 V is
-now 1.508 V.
+1.506 V in the sign-off run of 9eff8c5, and 1.542 V at the crossing of ss,
+-40 C with bcs passives (doc/crossings.md).
 
 **Miller loop with 5 nF on vreg.** Once the decoupling was added, the first
 Miller capacitor (4.5 pF with a 12 kOhm zero) put its dominant pole above the

@@ -467,19 +467,12 @@ def test_settling_of_a_ramp(settle_at):
     assert measure.settling_time(time, vreg) == pytest.approx(settle_at, abs=1e-12)
 
 
-def test_settling_after_overshoot():
-    # 1.05 V at 12 us, back to 1.00 V at 14 us, so it enters the 1% band at 13.6 us
+@pytest.mark.parametrize("excursion, seed", [(1.05, 8), (0.95, 9)])
+def test_settling_after_overshoot_or_undershoot(excursion, seed):
+    # 5% off at 12 us, back to 1.00 V at 14 us, so it enters the 1% band at 13.6 us
     knots_time = np.array([0, 10, 12, 14, 30]) * US
-    knots_value = np.array([0, 1.0, 1.05, 1.0, 1.0])
-    time = uneven_time(0, 30 * US, 0.37 * US, seed=8)
-    vreg = np.interp(time, knots_time, knots_value)
-    assert measure.settling_time(time, vreg) == pytest.approx(13.6 * US, abs=1e-12)
-
-
-def test_settling_from_below_after_undershoot():
-    knots_time = np.array([0, 10, 12, 14, 30]) * US
-    knots_value = np.array([0, 1.0, 0.95, 1.0, 1.0])
-    time = uneven_time(0, 30 * US, 0.37 * US, seed=9)
+    knots_value = np.array([0, 1.0, excursion, 1.0, 1.0])
+    time = uneven_time(0, 30 * US, 0.37 * US, seed=seed)
     vreg = np.interp(time, knots_time, knots_value)
     assert measure.settling_time(time, vreg) == pytest.approx(13.6 * US, abs=1e-12)
 

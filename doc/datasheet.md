@@ -19,7 +19,7 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 | Output common mode | about 0.45 V |
 | Regulated cell supply vreg | 0.88 V (ff, -40 C) to 1.06 V (ss, -40 C), 1.01 V at tt; the regulator's target is clamped at 1.37 to 1.50 V |
 | Decoupling on vreg | 5 nF of lv NMOS gate capacitance inside the regulator (0.41 mm2 of gate), which holds the supply's impedance to a few Ohm at the 4 MHz envelope of a two-tone signal |
-| Start-up | vreg within 1% of its final value 12.6 to 23 us after the start of a 10 us supply ramp (func bench) |
+| Start-up | vreg within 1% of its final value 13.0 to 23.9 us after the start of a 10 us supply ramp (func bench, sign-off run of 9eff8c5) |
 
 ## Pins
 
