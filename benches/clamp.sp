@@ -4,8 +4,9 @@
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 vshort rref_p rref_n dc 0
-xtune rref_p rref_n vref vcm vreg vdd 0 gm_tune
+xtune rref_p rref_n vref vcm vreg vq vdd 0 gm_tune
 xreg vref vreg vdd 0 ldo
+xqbias vreg vq vdd 0 q_bias
 
 * the filter as the regulator's load (trim code 0, quiet inputs)
 .include ladder_load.inc

@@ -8,7 +8,7 @@ vip inp icm dc 0 ac 0.5
 vin inn icm dc 0 ac 0.5 180
 vop outp icm dc 0 ac 0
 von outn icm dc 0 ac 0
-x1 inp inn outp outn vreg 0 nauta_gm size=1
+x1 inp inn outp outn vreg vreg 0 nauta_gm size=1
 
 .control
 * the tuning loop holds g, so find the vreg that gives 100 uS (secant, four steps)

@@ -9,7 +9,7 @@ vip inp icm dc 0 ac 0.5
 vin inn icm dc 0 ac -0.5
 vop outp icm dc 0 ac 0
 von outn icm dc 0 ac 0
-x1 inp inn outp outn vreg 0 nauta_gm size=1
+x1 inp inn outp outn vreg vreg 0 nauta_gm size=1
 
 .control
 ac lin 1 1meg 1meg

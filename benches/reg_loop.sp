@@ -4,8 +4,9 @@
 
 vsupply vdd 0 {vdd}
 rref rref_p rref_n 5.0k
-xtune rref_p rref_n vref vcm vreg vdd 0 gm_tune
+xtune rref_p rref_n vref vcm vreg vq vdd 0 gm_tune
 xreg vref_hold vreg vdd 0 ldo
+xqbias vreg vq vdd 0 q_bias
 
 * The tuning loop sets the operating point, and the ideal L and C hold vref
 * still for ac. Without them the measured gain would also hold the tuning

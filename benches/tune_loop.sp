@@ -4,12 +4,13 @@
 
 vsupply vdd 0 {vdd}
 rref rref_p rref_n 5k
-xtune rref_p rref_n vref vcm vreg vdd 0 gm_tune
+xtune rref_p rref_n vref vcm vreg vq vdd 0 gm_tune
 
 * loop probe: series voltage and shunt current where vref enters the ldo
 vprobe vref_ldo vref dc 0 ac 1
 iprobe 0 vref dc 0 ac 0
 xreg vref_ldo vreg vdd 0 ldo
+xqbias vreg vq vdd 0 q_bias
 
 * the filter as the regulator's load (trim code 0, quiet inputs)
 .include ladder_load.inc

@@ -4,20 +4,22 @@
 
 vsupply vdd 0 pwl(0 0 10u {vdd})
 rref rref_p rref_n 5k
-xtune rref_p rref_n vref vcm vreg vdd 0 gm_tune
+xtune rref_p rref_n vref vcm vreg vq vdd 0 gm_tune
 xreg vref vreg vdd 0 ldo
+xqbias vreg vq vdd 0 q_bias
 
 * the filter as the regulator's load (trim code 0, quiet inputs)
 .include ladder_load.inc
 
 * g meter: a copy of the replica at the same vreg and vcm, outputs held at vcm
 emeter_vreg meter_vreg 0 vreg 0 1
+emeter_vq meter_vq 0 vq 0 1
 emeter_vcm meter_vcm 0 vcm 0 1
 vmeter_ip meter_ip meter_vcm dc 5m
 vmeter_in meter_in meter_vcm dc -5m
 vmeter_op meter_op meter_vcm dc 0
 vmeter_on meter_on meter_vcm dc 0
-xmeter meter_ip meter_in meter_op meter_on meter_vreg 0 nauta_gm size=2
+xmeter meter_ip meter_in meter_op meter_on meter_vreg meter_vq 0 nauta_gm size=2
 
 .control
 save vreg vmeter_op#branch vmeter_on#branch

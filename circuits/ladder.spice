@@ -1,6 +1,6 @@
 * ladder: complex third-order Butterworth, I and Q paths around three pole pairs
 
-.subckt ladder in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn trim3 trim2 trim1 trim0 vcm vreg vss
+.subckt ladder in_ip in_in in_qp in_qn out_ip out_in out_qp out_qn trim3 trim2 trim1 trim0 vcm vreg vq vss
 
 * input coupling, 2 pF into the input cells' gates
 * 150 kOhm of rhigh to vcm keeps the high-pass corner below 1 MHz at ff 125 C
@@ -14,9 +14,9 @@ xrqp gqp vcm vss rhigh w=0.5u l=55u
 xrqn gqn vcm vss rhigh w=0.5u l=55u
 
 * the three pole pairs, node 3 is the output
-xn1 n1ip n1in n1qp n1qn trim0 trim1 trim2 trim3 vreg vss pole_pair
-xn2 n2ip n2in n2qp n2qn trim0 trim1 trim2 trim3 vreg vss pole_pair
-xn3 out_ip out_in out_qp out_qn trim0 trim1 trim2 trim3 vreg vss pole_pair
+xn1 n1ip n1in n1qp n1qn trim0 trim1 trim2 trim3 vreg vq vss pole_pair
+xn2 n2ip n2in n2qp n2qn trim0 trim1 trim2 trim3 vreg vq vss pole_pair
+xn3 out_ip out_in out_qp out_qn trim0 trim1 trim2 trim3 vreg vq vss pole_pair
 
 * node pads, each node's own share of 0.8 C_nom less its cells' capacitance
 * (node 1 carries 12 unit outputs and 7 inputs, node 2 carries 6 and 8,
@@ -42,22 +42,22 @@ xr2qn n2qn p2qn vss rppd w=4u l=0.38u
 * I path: input 2g, termination g, gyrator g/2 into node 2 and g out of it
 * The terminations are short by the net output conductance that the node's
 * other cells leave at tt (12 units of 0.74% on node 1, 8 on node 3).
-xinI gip gin n1ip n1in vreg vss nauta_gm size=4
-xt1I n1ip n1in n1in n1ip vreg vss nauta_gm size=2 gscale=0.955
-xg21I n2ip n2in n1in n1ip vreg vss nauta_gm size=2
-xg12I n1ip n1in n2ip n2in vreg vss nauta_gm size=1
-xg32I out_ip out_in n2in n2ip vreg vss nauta_gm size=1
-xg23I n2ip n2in out_ip out_in vreg vss nauta_gm size=2
-xt3I out_ip out_in out_in out_ip vreg vss nauta_gm size=2 gscale=0.970
+xinI gip gin n1ip n1in vreg vq vss nauta_gm size=4
+xt1I n1ip n1in n1in n1ip vreg vq vss nauta_gm size=2 gscale=0.955
+xg21I n2ip n2in n1in n1ip vreg vq vss nauta_gm size=2
+xg12I n1ip n1in n2ip n2in vreg vq vss nauta_gm size=1
+xg32I out_ip out_in n2in n2ip vreg vq vss nauta_gm size=1
+xg23I n2ip n2in out_ip out_in vreg vq vss nauta_gm size=2
+xt3I out_ip out_in out_in out_ip vreg vq vss nauta_gm size=2 gscale=0.970
 
 * Q path, the same
-xinQ gqp gqn n1qp n1qn vreg vss nauta_gm size=4
-xt1Q n1qp n1qn n1qn n1qp vreg vss nauta_gm size=2 gscale=0.955
-xg21Q n2qp n2qn n1qn n1qp vreg vss nauta_gm size=2
-xg12Q n1qp n1qn n2qp n2qn vreg vss nauta_gm size=1
-xg32Q out_qp out_qn n2qn n2qp vreg vss nauta_gm size=1
-xg23Q n2qp n2qn out_qp out_qn vreg vss nauta_gm size=2
-xt3Q out_qp out_qn out_qn out_qp vreg vss nauta_gm size=2 gscale=0.970
+xinQ gqp gqn n1qp n1qn vreg vq vss nauta_gm size=4
+xt1Q n1qp n1qn n1qn n1qp vreg vq vss nauta_gm size=2 gscale=0.955
+xg21Q n2qp n2qn n1qn n1qp vreg vq vss nauta_gm size=2
+xg12Q n1qp n1qn n2qp n2qn vreg vq vss nauta_gm size=1
+xg32Q out_qp out_qn n2qn n2qp vreg vq vss nauta_gm size=1
+xg23Q n2qp n2qn out_qp out_qn vreg vq vss nauta_gm size=2
+xt3Q out_qp out_qn out_qn out_qp vreg vq vss nauta_gm size=2 gscale=0.970
 
 * routing between the pole pairs and to the pins
 xwg1 gip vss cparasitic c=15f

@@ -1,6 +1,6 @@
 * nauta_gm: Nauta inverter transconductor, size 1 = g/2 = 100 uS differential
 
-.subckt nauta_gm inp inn outp outn vreg vss size=1 gscale=1
+.subckt nauta_gm inp inn outp outn vreg vq vss size=1 gscale=1
 
 * voltage to current: inp drives outn, inn drives outp
 * NMOS 2.5/1.6 um (4.0 um2) and PMOS 5.6/1.0 um have about equal beta, so
@@ -25,8 +25,8 @@ xp4 outn outn vreg vreg sg13_lv_pmos w={3.36u*size} l=1u ng={size}
 * +1.8% at ff 125 C. We keep it positive at the cold corner, because a
 * negative node conductance would latch the unterminated node 2.
 xn5 outn outp vss vss sg13_lv_nmos w={1.6u*size} l=1.6u ng={size}
-xp5 outn outp vreg vreg sg13_lv_pmos w={3.58u*size} l=1u ng={size}
+xp5 outn outp vreg vq sg13_lv_pmos w={3.58u*size} l=1u ng={size}
 xn6 outp outn vss vss sg13_lv_nmos w={1.6u*size} l=1.6u ng={size}
-xp6 outp outn vreg vreg sg13_lv_pmos w={3.58u*size} l=1u ng={size}
+xp6 outp outn vreg vq sg13_lv_pmos w={3.58u*size} l=1u ng={size}
 
 .ends nauta_gm
