@@ -7,6 +7,7 @@ import numpy as np
 HALF_POWER_DB = 10 * math.log10(0.5)
 TARGET_CENTRE = 20e6
 RIPPLE_BAND = (12e6, 28e6)
+IMAGE_BAND = (10e6, 30e6)
 
 IM3_WINDOW = 1e-6
 IM3_TONES = (18e6, 22e6)

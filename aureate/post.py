@@ -66,7 +66,8 @@ def bench_irr(folder):
     code, _, responses = trimmed(folder)
     frequency, positive, negative = responses[code]
     irr = measure.image_rejection_db(frequency, positive, negative, measure.TARGET_CENTRE)
-    return [("irr_db", irr), ("code", code)]
+    edge, _ = measure.worst_image_rejection_db(frequency, positive, negative, *measure.IMAGE_BAND)
+    return [("irr_db", irr), ("irr_edge_db", edge), ("code", code)]
 
 
 def bench_f0(folder):

@@ -531,7 +531,10 @@ def test_post_ac_benches_use_nearest_code(tmp_path, monkeypatch, capsys, case):
 
     status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "irr")
     assert status == 0
-    assert figures == pytest.approx({"irr_db": butterworth_irr_db(20 * MHZ, centre), "code": nearest}, abs=1e-4)
+    band = np.linspace(10, 30, 2001) * MHZ
+    edge = min(butterworth_irr_db(f, centre) for f in band)
+    assert figures == pytest.approx({"irr_db": butterworth_irr_db(20 * MHZ, centre), "irr_edge_db": edge,
+                                     "code": nearest}, abs=1e-4)
 
     status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "ripple")
     assert status == 0
@@ -543,7 +546,9 @@ def test_post_reads_the_ngspice_case(tmp_path, monkeypatch, capsys):
     shutil.copy(CASES / "one_pole_ac.txt", tmp_path / "ac_code8.txt")
     status, figures, _ = run_post(monkeypatch, capsys, tmp_path, "irr")
     assert status == 0
-    assert figures == {"irr_db": pytest.approx(10 * math.log10(17), abs=1e-4), "code": 8}
+    # one pole: |H(-f)|^2 / |H(f)|^2 = (1 + ((f - 20) / 10)^2) / (1 + ((f + 20) / 10)^2), worst at 10 MHz
+    assert figures == {"irr_db": pytest.approx(10 * math.log10(17), abs=1e-4),
+                       "irr_edge_db": pytest.approx(10 * math.log10(10 / 2), abs=1e-4), "code": 8}
 
 
 def damage(folder, name, old, new):
