@@ -1,14 +1,18 @@
 * gm_cell: unit nauta_gm, net differential output conductance at g = 100 uS
 
+vsupply vdd 0 {vdd}
 vreg vreg 0 1.02
-xcmn vcm vcm 0 0 sg13_lv_nmos w=1.5u l=1.6u
+xqbias vreg vq vdd 0 q_bias
+
+* input common mode from a copy of the cell's diodes
+xcmn vcm vcm 0 0 sg13_lv_nmos w=2.25u l=2.4u
 xcmp vcm vcm vreg vreg sg13_lv_pmos w=3.36u l=1u
 ecm icm 0 vcm 0 1
 vip inp icm dc 0 ac 0.5
 vin inn icm dc 0 ac 0.5 180
 vop outp icm dc 0 ac 0
 von outn icm dc 0 ac 0
-x1 inp inn outp outn vreg vreg 0 nauta_gm size=1
+x1 inp inn outp outn vreg vq 0 nauta_gm size=1
 
 .control
 * the tuning loop holds g, so find the vreg that gives 100 uS (secant, four steps)
@@ -31,6 +35,15 @@ alter vreg dc = $supply_b
 ac lin 1 1meg 1meg
 let gm_unit = real(i(vop)-i(von))/2
 set gm_keep = "$&gm_unit"
+op
+let vq_drop_mv = 1e3*(v(vq) - v(vreg))
+set vq_keep = "$&vq_drop_mv"
+
+* q_bias must be running, or the wells sit on vreg
+if vq_drop_mv < 5
+  echo "gm_cell: q_bias gives only $&vq_drop_mv mV above vreg"
+  quit 1
+end
 
 * output side driven, input held at the common mode
 alter vip ac = 0
@@ -42,6 +55,7 @@ let gout = real(i(von)-i(vop))/2
 let gout_pct = 100*gout/$gm_keep
 let gm_us = $gm_keep*1e6
 let vreg_v = $supply_b
-print vreg_v gm_us gout_pct
+let vq_drop_mv = $vq_keep
+print vreg_v gm_us gout_pct vq_drop_mv
 .endc
 .end

@@ -1,5 +1,52 @@
-* q_bias: n-well bias of the cancelling PMOS (placeholder, wells on vreg)
+* q_bias: n-well bias vq of the cancelling PMOS, a drop above vreg that follows the lv PMOS threshold
 
 .subckt q_bias vreg vq vdd vss
-xtie vreg vq vss rppd w=4u l=0.5u
+
+* threshold reference on vreg: xmref holds its Vsg across xrref
+* xmref sits in weak inversion (W/L 10 at about 1.9 uA), so its Vsg moves
+* with the lv PMOS threshold over process and temperature, as the cells'
+* output conductance needs. All lv devices here stay below vreg.
+xrref vreg x vss rppd w=0.5u l=380u                    $ 200 kOhm, 1.9 uA at tt
+xmref y x vreg vreg sg13_lv_pmos w=20u l=2u
+xmfb z y x vreg sg13_lv_pmos w=4u l=2u
+xmn1 z z vss vss sg13_lv_nmos w=4u l=10u               $ long for mirror accuracy
+xmn2 y z vss vss sg13_lv_nmos w=4u l=10u
+
+* start-up
+xms1 start vss vreg vreg sg13_lv_pmos w=0.3u l=20u     $ weak pull-up, about 0.1 uA
+xms2 start z vss vss sg13_lv_nmos w=2u l=1u            $ outruns xms1 once the core runs
+xms3 y start vss vss sg13_lv_nmos w=0.5u l=1u
+
+* output current into vq, one way only
+* The cascode holds xmn3's drain near that of xmn1, so the copy does not
+* move with vdd. vq - vreg = I·xrdrop = Vsg(xmref)·xrdrop/xrref, and both
+* resistors are rppd of one width, so the passive corners cancel.
+xmn3 mirror_cascode z vss vss sg13_lv_nmos w=4u l=10u
+xmcascode mirror x mirror_cascode vss sg13_lv_nmos w=2u l=1u
+xmpd mirror mirror vdd vdd sg13_hv_pmos w=4u l=10u
+xmpo vq mirror vdd vdd sg13_hv_pmos w=4u l=10u
+xrdrop vq vreg vss rppd w=0.5u l=96u                   $ 50 kOhm, 94 mV at tt
+* vq follows a rising vreg through this, with the cells' wells as its load
+xcq vq vreg cap_cmim w=36.5u l=36.5u                   $ 2 pF, near the wells' own capacitance
+
+* flat level for the limiter: beta multiplier as in the ldo
+xmb1 nbias nbias vss vss sg13_hv_nmos w=2u l=2u
+xmb2 pbias nbias nbias_source vss sg13_hv_nmos w=8u l=2u
+xrb nbias_source vss vss rppd w=1u l=160u              $ 42 kOhm sets 2.5 uA
+xmb3 nbias pbias vdd vdd sg13_hv_pmos w=4u l=2u
+xmb4 pbias pbias vdd vdd sg13_hv_pmos w=4u l=2u
+xmbs1 bias_start vss vdd vdd sg13_hv_pmos w=0.3u l=20u
+xmbs2 bias_start nbias vss vss sg13_hv_nmos w=2u l=1u
+xmbs3 pbias bias_start nbias vss sg13_hv_nmos w=1u l=1u
+
+* limiter
+* level is a replica of nbias lifted by 2.5 uA in xrlevel, about 0.95 V
+* with little slope. xmshunt then takes the output current once vq passes
+* level plus its Vsg, near 1.45 V, so vq stays below 1.55 V when vreg sits
+* at its clamp. Above that vq rides on vreg through xrdrop.
+xmlevel level pbias vdd vdd sg13_hv_pmos w=4u l=2u
+xrlevel level level_low vss rppd w=1u l=200u
+xmlevel_low level_low level_low vss vss sg13_hv_nmos w=2u l=2u
+xmshunt vss level vq vq sg13_lv_pmos w=2u l=1u
+
 .ends q_bias

@@ -10,10 +10,10 @@ xrp p pc vss rppd w=4u l=0.28u
 xrn n nc vss rppd w=4u l=0.28u
 
 * fixed part, two halves turned opposite ways so p and n see the same plates
-* 2 x 387 fF, node 3's share of 0.8 C_nom, trimmed so that code 8 gives
-* 19.7 MHz at tt (1.3% below 20 MHz, as the capacitor law puts it)
-xf1 pc nc cap_cmim w=16.0u l=16.0u
-xf2 nc pc cap_cmim w=16.0u l=16.0u
+* 2 x 277 fF, node 3's share of 0.8 C_nom once its cells' 0.96 pF is taken
+* off, sized from the cells' measured output capacitance (85 fF a unit)
+xf1 pc nc cap_cmim w=13.52u l=13.52u
+xf2 nc pc cap_cmim w=13.52u l=13.52u
 
 * bank: unit 10.8 x 10.8 um = 177 fF a side, one LSB of 85 fF differential
 * once the off switch and bottom-plate wiring (5 fF a unit) are taken off
