@@ -15,9 +15,56 @@ tones went from -52 to -68 dBc at tt.
 
 **Net output conductance does not track temperature.** With the first sizes
 the residual ran from +0.3% of g at ss, -40 C to +2.5% at ff, 125 C. Equal
-beta narrowed the spread to 1.6% of g, but no fixed width ratio of the
-cross-coupled inverters fits it into the 0 to 0.5% window. Still open. The
-unit_output_conductance row is pending.
+beta narrowed the spread to 1.6% of g (+0.14, +0.74 and +1.75% at ss_cold, tt
+and ff_hot), but no fixed width ratio of the cross-coupled inverters fits it
+into the 0 to 0.5% window. The cancelling PMOS now sit in a well on vq, which
+q_bias lifts above vreg (below).
+
+**Cancelling inverters at another length.** Before the well bias we tried
+shorter cancelling devices, refitted for +0.25% at tt. A 1.45 um NMOS cancels
+the temperature slope at tt, and 1.4/0.85 um was the best pair we found:
++0.61% (ss, -40 C), +0.67% (tt, -40 C), +0.08% (tt, 125 C), +0.47%
+(ff, 125 C) and -0.22% (ss, 125 C). It does not follow process and adds
+curvature, and 50 nm of length moves the residual by 0.2% of g. Rejected in
+favour of the well bias.
+
+**A well drop that mixed resistor types.** A first q_bias shaped its
+temperature slope with rhigh against rppd, so the drop moved with the passive
+corner (30 mV at ss_cold against 36 mV at ff, -40 C). Both resistors are now
+rppd of one width, and the corners cancel in their ratio.
+
+**Mirror copy that ignored process.** With its lv NMOS output at another drain
+voltage than its diode, the q_bias mirror made the drop follow the reference
+1.09:1 from ss to ff instead of 1.25:1. A cascode gated from the reference's
+own node holds the drain. An hv cascode tried first forced the mirror into
+triode and the drop to 1 mV.
+
+**Limiter that clipped the hot corner.** A limiter level from a 60 um rppd
+took current at 125 C and cut the drop by 4 mV. The level resistor is now
+200 um long, which puts the limiter near 1.45 V.
+
+**Bench read vq from an AC analysis.** gm_cell first read vq - vreg after an
+AC run, got 0 and quit. It now takes the drop from an operating point.
+
+**Common-mode copy of an old diode.** gm_cell, gm_match and gm_tune derive
+the input common mode from a copy of the cell's diode inverter. After the
+diode grew, a stale copy read the residual at +0.09% instead of +0.25% at tt.
+Every copy now has the cell's 2.25/2.4 um NMOS.
+
+**IM3 at ff_hot once the losses were gone.** Centring the residual took
+about 1.4 dB of excess loss out of the passband, and IM3 at ff_hot went from
+-35.9 to -33.6 dBc (im3 bench, terminations retuned). Longer input NMOS
+(2.5/2.8 um, more overdrive) bought only 1 to 1.5 dB and raised vreg to
+1.13 V at tt, 1.18 V at ff_hot and 1.40 V at ss, 125 C, so it was not kept.
+The input cell is now 1.5g instead of 2g: the passband gain falls by 2.5 dB,
+the swing at every node with it, and IM3 at ff_hot is -38.6 dBc.
+
+**Trim code shifted by the larger common-mode devices.** The new cell adds
+28 fF of differential output capacitance a unit (cell_cap runs at tt: 57.7
+against 85.3 fF), which moved the untrimmed centre to 18.5 MHz at tt and left
+the nodes unequal (node 1 carries 11 unit outputs, node 2 six). The trim
+array's fixed part and both node pads were resized from the measured
+capacitance, and code 8 is back at 19.65 MHz at tt.
 
 Ladder and trim array
 ---------------------
@@ -53,8 +100,9 @@ ff_hot with the final Miller network.
 
 **IM3 at ff_hot set by the cells.** With an ideal vreg the whole circuit still
 gives -36.4 dBc at ff, 125 C, and halving the tones improves it by 13 dB, so
-it is the cells' own third-order term. More margin there needs a change in the
-unit cell (more overdrive), not in the regulator. Still open as margin only.
+it is the cells' own third-order term. More margin there needs less swing on
+the cells or more overdrive, not a better regulator (see the unit
+transconductor above for what was done).
 
 Regulator
 ---------
