@@ -16,15 +16,19 @@ xms2 startup nbias vss vss sg13_hv_nmos w=2u l=1u      $ outruns xms1 once the b
 xms3 pbias startup nbias vss sg13_hv_nmos w=1u l=1u
 
 * cascode bias
-xmcb1 ncasc pbias vdd vdd sg13_hv_pmos w=4u l=2u
-xmcb2 ncasc ncasc vss vss sg13_hv_nmos w=0.5u l=4u     $ high density puts ncasc a Vdsat above the folding sinks
+* A replica of the cascodes stands on an rhigh resistor, so the folding nodes
+* sit near the resistor's drop, 0.31 to 0.41 V. rhigh falls 2300 ppm/K while the
+* bias current rises with temperature, which keeps that drop nearly flat.
+xmcb1 ncasc pbias vdd vdd sg13_hv_pmos w=4u l=2u       $ 2.5 uA
+xmcb2 ncasc ncasc casc_source vss sg13_hv_nmos w=2u l=1u $ cascode density at 2.5 uA
+xrcb casc_source vss vss rhigh w=0.5u l=46u            $ 125 kOhm
 
 * clamp references
 * Replica of xmb1 so that the rhigh string does not load the bias loop. Its
 * source resistor adds a rising slope that cancels the falling Vgs, so
 * clamp_ref/alpha, the highest vreg the amplifier regulates to, stays flat
-* over temperature: 1.49 to 1.50 V at ss, 1.44 V at tt, 1.37 V at ff.
-* fast_ref sits 3% above it.
+* over temperature: 1.49 V at ss, 1.43 to 1.45 V at tt, 1.38 to 1.39 V at ff
+* (ldo_margin's operating point at -40, 27 and 125 C). fast_ref sits 3% above it.
 xmr1 nref pbias vdd vdd sg13_hv_pmos w=4u l=2u
 xmr2 nref nref nref_source vss sg13_hv_nmos w=2u l=2u
 xrtemp nref_source vss vss rppd w=1u l=120u            $ 31 kOhm, flat from -40 to 125 C
@@ -46,8 +50,13 @@ xmt tail pbias vdd vdd sg13_hv_pmos w=16u l=2u         $ 10 uA
 xm1a fold_ref vref tail tail sg13_hv_pmos w=100u l=0.5u ng=10  $ W/L 200 at 5 uA
 xm1b fold_ref clamp_ref tail tail sg13_hv_pmos w=100u l=0.5u ng=10
 xm2 fold_out fb_in tail tail sg13_hv_pmos w=100u l=0.5u ng=10
-xmf1 fold_ref nbias vss vss sg13_hv_nmos w=8u l=2u     $ 10 uA folding sinks
-xmf2 fold_out nbias vss vss sg13_hv_nmos w=8u l=2u
+* The folding sinks get their own diode at a quarter of nbias's current density.
+* That takes their Vdsat at ff 125 C from 0.29 to 0.20 V and leaves room for
+* the input pair above the folding nodes.
+xmfp nfold pbias vdd vdd sg13_hv_pmos w=4u l=2u        $ 2.5 uA
+xmfd nfold nfold vss vss sg13_hv_nmos w=8u l=2u
+xmf1 fold_ref nfold vss vss sg13_hv_nmos w=32u l=2u ng=4 $ 10 uA folding sinks
+xmf2 fold_out nfold vss vss sg13_hv_nmos w=32u l=2u ng=4
 xmc1 mirror ncasc fold_ref vss sg13_hv_nmos w=4u l=1u
 xmc2 stage1 ncasc fold_out vss sg13_hv_nmos w=4u l=1u
 xml1 mirror mirror vdd vdd sg13_hv_pmos w=4u l=1u

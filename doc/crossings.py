@@ -19,6 +19,7 @@ shown = {
     "irr": ["irr_db"],
     "reg_loop": ["pm_deg", "ugf_mhz"],
     "ldo_clamp": ["vreg_peak_v"],
+    "ldo_margin": ["ldo_margin_mv"],
     "tune_loop": ["pm_deg", "ugf_khz"],
     "clamp": ["vreg_short_v", "vreg_peak_v"],
 }
