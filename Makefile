@@ -2,7 +2,7 @@
 CONFIG := signoff/aureate_ladder.toml
 PYTHON ?= python3
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
-BLOCK_BENCHES := gm_cell cell_cap well_sweep trim_span reg_loop ldo_dropout ldo_clamp ldo_margin tune_loop tune_start clamp q_start vq_range
+BLOCK_BENCHES := gm_cell cell_cap well_sweep trim_span reg_loop ldo_dropout ldo_clamp ldo_margin tune_loop tune_margin tune_start clamp q_start vq_range
 
 .PHONY: setup results blocks test signoff plots readme crossings
 
