@@ -23,8 +23,8 @@ xms3 y start vss vss sg13_lv_nmos w=0.5u l=1u
 * resistors are rppd of one width, so the passive corners cancel.
 xmn3 mirror_cascode z vss vss sg13_lv_nmos w=4u l=10u
 xmcascode mirror x mirror_cascode vss sg13_lv_nmos w=2u l=1u
-xmpd mirror mirror vdd vdd sg13_hv_pmos w=4u l=10u
-xmpo vq mirror vdd vdd sg13_hv_pmos w=4u l=10u
+xmpd mirror mirror vdd vdd sg13_hv_pmos w=16u l=4u ng=2
+xmpo vq mirror vdd vdd sg13_hv_pmos w=16u l=4u ng=2  $ wide, keeps its copy with 0.3 V left at 1.62 V
 xrdrop vq vreg vss rppd w=0.5u l=96u                   $ 50 kOhm, 94 mV at tt
 * vq follows a rising vreg through this, with the cells' wells as its load
 xcq vq vreg cap_cmim w=36.5u l=36.5u                   $ 2 pF, near the wells' own capacitance
