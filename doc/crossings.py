@@ -22,7 +22,7 @@ shown = {
     "ldo_margin": ["ldo_margin_mv"],
     "tune_loop": ["pm_deg", "ugf_khz"],
     "clamp": ["vreg_short_v", "vreg_peak_v"],
-    "tune_margin": ["tune_margin_mv"],
+    "tune_margin": ["tune_margin_mv", "replica_margin_mv"],
     "tune_start": ["t_settle_us", "g_error_pct"],
     "q_start": ["t_settle_us", "vq_drop_final_mv"],
     "vq_range": ["vq_peak_v", "vq_drop_min_v"],

@@ -2,7 +2,9 @@ Design review
 =============
 
 The plan went through two reviews before design work, each working only from the
-requirements and the plan. Each finding below names the failing case, how
+requirements and the plan. The change that moved the cells' output conductance
+over temperature went through a third review of the plan and a fourth of the
+circuits themselves. Each finding below names the failing case, how
 serious it is, what was done about it and which run or row now covers it. Rows
 are those of ``signoff/aureate_ladder.toml`` (our own) and of the locked limits
 file. A finding whose row is still missed is also on ``signoff/pending``.
@@ -160,3 +162,174 @@ Second review
        model, which must also see such a fault, is not built yet.
      - rows ``trim_span_low``, ``trim_span_high``, ``trim_step_min`` and
        ``trim_step_max``; fault ``trim_msb_half``
+
+Output conductance over corners
+-------------------------------
+
+The first cut's residual output conductance ran from +0.14% of g (ss_cold)
+to +1.75% (ff_hot), so the plan moved the n-well of every cell's two
+cancelling PMOS onto a net vq. This review saw the plan, and its findings are
+numbered on from the first review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - A DC loop that servoes vq on a replica cannot hold the residual to
+       0.1% of g, because the replica's input offset over its output swing
+       is as large as the spread it removes.
+     - serious
+     - vq is set open loop by q_bias. The cancelling inverters are 11.5%
+       wider than the diodes (-2.6% of g at tt with the wells on vreg), and
+       q_bias lifts the wells by a drop that follows the lv PMOS threshold
+       (94 mV at tt, 102 mV at ss_cold, 69 mV at ff_hot). Cancelling
+       inverters at another length were tried first and rejected (see the
+       failure notes).
+     - row ``unit_output_conductance`` (gm_cell with q_bias, every corner);
+       ``make crossings``
+   * - 15
+     - vq referred to vreg exceeds the lv limit once vreg sits at its clamp.
+     - serious
+     - The current into vq flows one way only, a limiter referred to a
+       beta-multiplier level shunts it near 1.45 V absolute, and 2 pF from
+       vq to vreg keeps vq from lagging a rising vreg.
+     - rows ``well_bias_peak``, ``well_bias_peak_high_supply``,
+       ``well_bias_floor`` and ``well_bias_startup`` (vq_range and q_start at
+       -40 and 125 C)
+   * - 16
+     - The mismatch of the residual itself was left out of the budget.
+     - serious
+     - The common-mode NMOS grew from 1.5/1.6 to 2.25/2.4 um. The 200-draw
+       unit run gives 0.355% of g a unit, 0.145% on node 2.
+     - row ``unit_output_conductance_matching``; rows
+       ``gain_ripple_mismatch`` and ``image_rejection_band_edge`` (ten draws
+       a corner)
+   * - 17
+     - A replica without vq puts a corner-dependent g error into the loop.
+     - minor
+     - The replica's wells are on vq like every cell's.
+     - rows ``tuning_g_error``, ``centre_frequency_mismatch`` and
+       ``trim_headroom``
+   * - 18
+     - The sensitivity of a closed loop left out the replica's own residual.
+     - minor
+     - Moot, with the closed loop dropped.
+     - none
+
+Review of the well bias and the tuning bias
+-------------------------------------------
+
+The circuits of the change (q_bias, the new nauta_gm, gm_tune on a
+weak-inversion beta multiplier with a 32 mV dV, and an input cell of 1.5g
+instead of 2g) went to one reviewer with the specification alone. The
+reviewer worked by hand and with small decks of its own, with an ideal
+regulator in place of the ldo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The residual goes negative at 125 C outside the listed corners: the
+       drop falls with temperature while the need does not. -0.08% at tt,
+       125 C and -0.33 to -0.54% at ss, 125 C. The limiter also leaks 40 to
+       88 nA at normal vreg there, and the output mirror left saturation at
+       1.62 V.
+     - serious
+     - The output mirror was widened (16/4 um) so that it keeps its copy at
+       1.62 V, which takes ss_cold at 125 C from -0.62 to -0.42%. A second
+       generator with a larger process gain and a flat subtracted level was
+       tried and did not fit under vreg at ff, -40 C (failure notes). The
+       grid misses stand in ``signoff/pending``.
+     - ``make crossings``; the key ``crossings`` in ``signoff/pending``
+   * - 2
+     - With dV at 27 to 39 mV the loop's g error from the replica's and the
+       integrator's offsets is 4.6% (sigma) at tt, 5.6% at -40 C, worst draw
+       +18.7%, against about 1.5% with 100 mV. A trim set once drifts by 1.1%
+       (sigma) over temperature.
+     - serious
+     - dV doubled to 53 to 78 mV over corners and crossings. The replica's
+       cross-coupled NMOS keep at least 72 mV of saturation margin, and the
+       integrator's Miller capacitor doubled with it (4.6 pF), which keeps the
+       crossover at 99 to 243 kHz. The g error from the replica's 1.8 mV of
+       offset is about 3% (sigma). A replica whose outputs do not swing
+       (Rref at a virtual ground) would remove the trade and is left for a
+       later change.
+     - rows ``replica_saturation_margin``, ``tuning_g_error``,
+       ``centre_frequency_mismatch`` and ``trim_headroom``
+   * - 3
+     - The vref clamp at 0.225 vdd stops the loop at ss, 125 C and 1.62 V:
+       vreg 1.15 V where 1.205 V is needed, g 9% low.
+     - serious
+     - clamp_ref is 0.27 vdd, so the loop can ask for 1.46 V at 1.62 V. The
+       regulator's own clamp holds vreg below 1.55 V at high supply.
+     - rows ``rref_short_clamp`` and ``rref_short_peak``; f0 at ss_cold and
+       125 C (``make crossings``)
+   * - 4
+     - With vreg at the regulator's clamp the limiter pulls vq below vreg,
+       down to -121 mV at ff, 125 C, which forward-biases the wells a little.
+     - minor
+     - Accepted. A well 0.2 V below its sources is far from conduction, and
+       it happens only with vreg near its clamp (Rref shorted, or an
+       overshoot at power-up).
+     - row ``well_bias_floor`` (at least -0.2 V)
+
+Butterworth edge
+----------------
+
+doc/edge.py computes the ideal ladder's ripple and band-edge image rejection
+against its edge, over the worst trim residual of the first cut (1.35%, every
+capacitor scaled together) and a residual output conductance of +0.19% of g
+a unit (gm_cell at tt) with a spread of 0.25% either way, the centre taken
+out of the terminations of nodes 1 and 3:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge (MHz)
+     - Ripple at the centre (dB)
+     - Band edge at the centre (dB)
+     - Ripple, 0.19 +- 0.25% (dB)
+     - Band edge, 0.19 +- 0.25% (dB)
+   * - 9.80
+     - 1.45
+     - 25.53
+     - 1.51
+     - 25.34
+   * - 9.85
+     - 1.41
+     - 25.47
+     - 1.47
+     - 25.28
+   * - 9.90
+     - 1.38
+     - 25.41
+     - 1.44
+     - 25.22
+   * - 9.95
+     - 1.34
+     - 25.35
+     - 1.40
+     - 25.16
+   * - 10.00
+     - 1.31
+     - 25.28
+     - 1.37
+     - 25.09
+
+The edge stays at 10 MHz. A 9.8 MHz edge buys 0.25 dB at the band edge but
+takes the worst ripple past the 1.5 dB that every corner must meet with
+mismatch, while the transistor filter already reads 25.65 to 26.04 dB at the
+band edge on nominal devices (irr at its nearest code, tt, ss_cold and
+ff_hot).
