@@ -43,6 +43,17 @@ triode and the drop to 1 mV.
 took current at 125 C and cut the drop by 4 mV. The level resistor is now
 200 um long, which puts the limiter near 1.45 V.
 
+**A generator with more process gain.** The drop that puts the residual at
++0.25% spreads from 80 to 107 mV between ff and ss at -40 C and from 68 to
+118 mV at 125 C, while q_bias's drop spreads 17 and 26 mV. We tried a second
+generator that subtracts a flat level from a larger share of a
+strong-inversion PMOS threshold, with a PTAT part for the slope. Its reference
+and follower did not fit under vreg at ff, -40 C (0.88 V), so the drop
+followed vreg. Fingering the reference PMOS changed nothing useful. What was
+kept is a wider output mirror, which holds its copy at 1.62 V (ss_cold at
+125 C from -0.62 to -0.42%). The residual at 125 C stays below zero at tt and
+ss (see ``signoff/pending``).
+
 **Bench read vq from an AC analysis.** gm_cell first read vq - vreg after an
 AC run, got 0 and quit. It now takes the drop from an operating point.
 
@@ -174,8 +185,55 @@ at 0.6 V.
 ss_cold, because the integrator wound up deeper while vreg lagged, and 1.35 pF
 let vreg overshoot by 22% at power-up. 2.4 pF is used.
 
+**Input pair squeezed at ff_hot.** The narrow cascode-bias diode ran at
+about 0.95 V of overdrive, so ncasc reached 1.395 V and the folding nodes
+0.544 V at ff_hot, which left the input pair 19 to 25 mV above Vdsat (and its
+bias device in triode at ff, 125 C, 1.62 V). With the sinks still on nbias no
+cascode level fitted every corner (a window of about 70 mV). The sinks now
+have their own diode at a quarter of nbias's density, and the cascode bias is
+a copy of the cascodes standing on 125 kOhm of rhigh, whose falling
+resistance cancels the rising bias current. A first 54 um rhigh left the pair
+at 59 mV at ff, 125 C with wcs passives; 46 um centres it. The smallest margin
+is now 141 mV at ss_cold and ff_hot (ldo_margin). The larger sinks cost the
+loop 3.6 deg of margin at ss_cold, which was left as it is.
+
+**Margin bench printed a stale figure.** A device name that ngspice could not
+find left the previous reading in place. Each reading now starts from an
+impossible value and the bench stops if it is still there. The same guard is
+in tune_margin.
+
 Tuning loop
 -----------
+
+**Supply-following bias.** A 550 kOhm resistor to vdd set every current of
+gm_tune, so the crossover ran from 121 to 627 kHz over the crossings and the
+margin fell to 57.5 deg at ff, -40 C, 1.98 V. A beta multiplier in moderate
+inversion still gave a 3.9 to 1 spread, and dV on rhigh against an rppd core
+5.7 to 1, because the replica's sensitivity to vreg falls 2.5 times from -40
+to 125 C. The core is now a weak-inversion beta multiplier whose resistor is
+half rppd and half rhigh, so the pair's gm rises at hot, and dV is on rhigh.
+
+**Start-up kick that stayed on.** With a narrow sense device the core's low
+gate voltage could not pull the start-up node down, and the kick doubled the
+bias at ss, -40 C, 1.98 V. The sense device now has the core diode's size.
+
+**Second stage out of saturation.** A 4/2 um xm6 in strong inversion had 18
+to 65 mV of margin at the hot corners. It is now a wide weak-inversion device
+with the mirror degeneration cut to 60 mV.
+
+**Replica at the triode edge.** With dV near 125 mV at ff_hot the replica's
+NMOS sat 8 mV inside triode. dV was first cut to 25 to 40 mV, which kept 100
+mV of margin but raised the g error from offsets to 4.6% (sigma) at tt. dV is
+now 53 to 78 mV over corners and crossings, which leaves the replica's
+cross-coupled NMOS at least 72 mV (tune_margin).
+
+**Slow recovery from the clamp.** While the clamp held vref, the first stage
+wound down, and start-up took 32 us at ss_cold with -3 mV of offset. The clamp
+now lifts the first stage with four times its excess.
+
+**Loop clamped at ss, 125 C, 1.62 V.** clamp_ref at 0.225 vdd let the loop
+ask for no more than about 1.15 V there, and the new cells need 1.205 V. It is
+now 0.27 vdd.
 
 **Start-up deadlock.** With 0.25 V of mirror degeneration the input pair went
 into triode when its gates sat near 0.07 V at vreg = 0, and the operating
