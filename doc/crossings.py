@@ -10,7 +10,7 @@ from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
 config = "benches/crossings.toml"
-corners = ["ff_hot_low", "ss_cold_high", "ff_cold_high", "ss_cold_bcs", "ff_hot_wcs"]
+corners = ["ff_hot_low", "ss_cold_high", "ff_cold_high", "ss_hot_low", "ss_cold_bcs", "ff_hot_wcs"]
 shown = {
     "gm_cell": ["vreg_v", "gout_pct"],
     "trim_span": ["low_pct", "high_pct", "step_min_lsb", "step_max_lsb"],

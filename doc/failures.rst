@@ -197,6 +197,13 @@ at 59 mV at ff, 125 C with wcs passives; 46 um centres it. The smallest margin
 is now 141 mV at ss_cold and ff_hot (ldo_margin). The larger sinks cost the
 loop 3.6 deg of margin at ss_cold, which was left as it is.
 
+**Half the decoupling.** With the input cell at 1.5g the cells, not vreg, set
+IM3: with 2.5 nF on vreg IM3 at ff_hot is -38.8 dBc against -38.7 with 5 nF
+(im3, nominal devices). The regulator's margin at ss_cold then falls to
+33.8 deg (reg_loop, 59.3 at tt), because the output pole moves up into the
+crossing that the Miller network sets. The decoupling stays at 5 nF until
+the regulator is compensated for a smaller capacitor.
+
 **Margin bench printed a stale figure.** A device name that ngspice could not
 find left the previous reading in place. Each reading now starts from an
 impossible value and the bench stops if it is still there. The same guard is

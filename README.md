@@ -1,18 +1,19 @@
 # aureate-ladder
 
-aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz low IF of a 5 GHz OFDM receiver. It passes the wanted channel from 10 to 30 MHz and rejects its image at -20 MHz. The filter is a third-order Butterworth low-pass ladder shifted to 20 MHz by transconductors cross-coupled between the I and Q paths. Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices, and the filter is tuned by moving the supply of those inverters: a constant-gm loop forces a replica cell to the inverse of an off-chip 5.0 kOhm resistor and sets the regulator that makes that supply. A static 4-bit capacitor trim at the pins removes the capacitor spread that the loop cannot see.
+aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz low IF of a 5 GHz OFDM receiver. It passes the wanted channel from 10 to 30 MHz and rejects its image at -20 MHz. The filter is a third-order Butterworth low-pass ladder shifted to 20 MHz by transconductors cross-coupled between the I and Q paths. Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices, and the filter is tuned by moving the supply of those inverters: a constant-gm loop forces a replica cell to the inverse of an off-chip 5.0 kOhm resistor and sets the regulator that makes that supply. Each cell's residual output conductance is held near +0.2% of its g by the n-well of its two cancelling PMOS, which a small generator lifts above the supply by a drop that follows the lv PMOS threshold. A static 4-bit capacitor trim at the pins removes the capacitor spread that the loop cannot see.
 
 ```
  in_ip/in_in ──┤2p├─┐     ┌──────────── ladder (I and Q paths) ─────────────┐
  in_qp/in_qn ──┤2p├─┼───► │ gm_in ─► node 1 ◄─► node 2 ◄─► node 3 ──────────┼──► out_ip/in, out_qp/qn
                     │     │ each node is a pole_pair: I and Q trim_cap      │     (ADC, 2 pF a pin)
  trim3..trim0 ──────┼───► │ arrays and two 2g cross-coupling cells          │
-                    │     └───────────────────────▲─────────────────────────┘
-                 vcm│                             │ vreg (0.88 to 1.07 V)
- rref_p ─┐   ┌──────┴─────────┐  vref  ┌──────────┴────────────┐
-  5.0 k  ├──►│ gm_tune        ├───────►│ ldo: Miller error amp │◄── vdd 1.62 to 1.98 V
- rref_n ─┘   │ replica + int. │        │ hv PMOS pass, clamp   │
-             └────────────────┘        └───────────────────────┘
+                    │     └───────────────────▲─────────────────────▲───────┘
+                 vcm│                    vreg │                  vq │ (wells of the cancelling PMOS)
+ rref_p ─┐   ┌──────┴─────────┐  vref  ┌──────┴────────────────┐  ┌─┴───────────────┐
+  5.0 k  ├──►│ gm_tune        ├───────►│ ldo: Miller error amp ├─►│ q_bias          │
+ rref_n ─┘   │ replica + int. │        │ hv PMOS pass, clamp   │  │ drop above vreg │
+             └────────────────┘        └──────▲────────────────┘  └─────────────────┘
+                                              └── vdd 1.62 to 1.98 V
 ```
 
 ## Pins
@@ -80,7 +81,7 @@ The project needs the `signoff` command, which is installed on the project's mac
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file: nauta_gm, trim_cap, pole_pair, ladder, gm_tune, ldo and the top aureate_ladder |
+| circuits/ | one block a file: nauta_gm, trim_cap, pole_pair, ladder, gm_tune, ldo, q_bias and the top aureate_ladder |
 | benches/ | ngspice decks, one for each bench name of the sign-off |
 | aureate/ | the measurement code (image rejection, centre frequency, ripple, IM3, transient function) that the benches' post steps call |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
