@@ -16,8 +16,8 @@ xp2 outp inn vreg vreg sg13_lv_pmos w={5.6u*size*gscale} l=1u ng={size}
 * common mode: diode-connected, 0.6 of the input inverter's gm
 * The NMOS is 2.25/2.4 um (5.4 um2) at the input pair's W/L. Output
 * conductance is the small difference of these and the cancelling pair, so
-* its mismatch is set by their area: 0.33% of g (sigma) a unit against 0.44%
-* at 1.5/1.6 um.
+* its mismatch is set by their area: 0.36% of g (sigma, gm_match, each draw
+* with its own q_bias) a unit against 0.44% at 1.5/1.6 um.
 xn3 outp outp vss vss sg13_lv_nmos w={2.25u*size} l=2.4u ng={size}
 xp3 outp outp vreg vreg sg13_lv_pmos w={3.36u*size} l=1u ng={size}
 xn4 outn outn vss vss sg13_lv_nmos w={2.25u*size} l=2.4u ng={size}
