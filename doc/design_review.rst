@@ -259,11 +259,13 @@ regulator in place of the ldo.
        +18.7%, against about 1.5% with 100 mV. A trim set once drifts by 1.1%
        (sigma) over temperature.
      - serious
-     - dV doubled to 53 to 78 mV over corners and crossings. The replica's
+     - dV doubled to 49 to 78 mV over corners and crossings. The replica's
        cross-coupled NMOS keep at least 72 mV of saturation margin, and the
-       integrator's Miller capacitor doubled with it (4.6 pF), which keeps the
-       crossover at 99 to 243 kHz. The g error from the replica's 1.8 mV of
-       offset is about 3% (sigma). A replica whose outputs do not swing
+       integrator's Miller capacitor grew with it (4.6 pF), which keeps the
+       crossover at 105 to 260 kHz (86 kHz at ss, 125 C, 1.62 V). The g error
+       from the replica's 1.8 mV of offset is about 3% (sigma), and the
+       untrimmed centre spreads over codes 5 to 11 in ten draws a corner
+       (f0 with mismatch, against 4 to 12 with the small dV). A replica whose outputs do not swing
        (Rref at a virtual ground) would remove the trade and is left for a
        later change.
      - rows ``replica_saturation_margin``, ``tuning_g_error``,
