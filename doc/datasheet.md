@@ -4,7 +4,7 @@ aureate-ladder is a complex third-order Butterworth band-pass filter for the 20 
 
 ## Operation
 
-A complex input at +f has Q 90 deg behind I. The filter passes such a signal in 10 to 30 MHz and attenuates the same signal at -f, its image. The gain from each differential input pin pair (through the mixer's 500 Ohm a pin) to the matching output pair is about -3.2 dB at the passband peak (f0 bench at tt). Of this, 2.5 dB is set on purpose by the input cell, which is 1.5g rather than the 2g of a 0 dB ladder, because the lower swing at every node is what holds IM3 at ff_hot. Most of the rest is the divider formed by the 2 pF input coupling capacitors and the input cells' gates.
+A complex input at +f has Q 90 deg behind I. The filter passes such a signal in 10 to 30 MHz and attenuates the same signal at -f, its image. The gain from each differential input pin pair (through the mixer's 500 Ohm a pin) to the matching output pair is about -3.2 dB at the passband peak (f0 bench at tt, the run behind the plot below). Of this, 2.5 dB is set on purpose by the input cell, which is 1.5g rather than the 2g of a 0 dB ladder, because the lower swing at every node is what holds IM3 at ff_hot. Most of the rest is the divider formed by the 2 pF input coupling capacitors and the input cells' gates.
 
 Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Their g follows the supply vreg, which a constant-gm loop sets so that one g equals 1/Rref (200 uS with 5.0 kOhm). The two cancelling PMOS of every cell sit in an n-well on vq, which q_bias holds 69 to 102 mV above vreg (gm_cell at ff_hot and ss_cold). That drop follows the lv PMOS threshold and keeps each cell's residual output conductance between +0.1 and +0.3% of its g at the three corners, which the terminations of nodes 1 and 3 take up. The capacitor spread that the loop cannot see is removed by the static 4-bit trim at the pins, which moves every node capacitance by one LSB of 2.67% of nominal a code. Code 0 is -20% and code 15 is +20% of nominal, and code 8 is 1.3% above it. Trim is set once, for example at test, to the code whose centre frequency is nearest 20 MHz.
 
@@ -36,37 +36,53 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit 9eff8c5.
+Sign-off run of commit 522109a.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| image_rejection | at least 30 | dB | 35.94 | 35.86 | 35.36 | irr, worst of 10 draws | schematic |
-| centre_frequency | 19.2 to 20.8 | MHz | 20.28 | 19.99 | 19.94 | f0 | schematic |
-| gain_ripple | at most 1.5 | dB | 1.239 | 0.9669 | 1.386 | ripple | schematic |
-| im3 | at most -35 | dBc | -42.93 | -40.89 | -35.92 | im3 | schematic |
-| output_noise | at most 300 | uV | 136.9 | 144.2 | 133 | noise | schematic |
-| supply_current | at most 5 | mA | 3.141 |  |  | idd | schematic |
-| image_rejection_stretch | stretch, at least 38 | dB | 35.94 | 35.86 | 35.36 | irr, worst of 10 draws | schematic |
-| centre_frequency_untrimmed | quoted | MHz | 19.72 | 18.28 | 21.51 | f0 | schematic |
-| function_typical | at least 30 | dB | 36.02 |  |  | func | schematic |
-| function | at least 30 | dB | 36.02 | 36.41 | 35.64 | func | schematic |
-| startup | at most 50 | us | 14.93 | 23.88 | 12.97 | func | schematic |
-| regulator_stability | at least 45 | deg | 96.99 | 79.28 | 94.02 | reg_loop | schematic |
-| tuning_stability | at least 45 | deg | 80.13 | 82.02 | 81.41 | tune_loop | schematic |
-| unit_output_conductance | 0 to 0.5 | % | 0.7438 | 0.1426 | 1.749 | gm_cell | schematic |
-| unit_matching | at most 0.01 |  | 0.004198 |  |  | gm_match, sigma/mean of 200 draws | schematic |
-| trim_span_low | at most -19.5 | % | -20.18 |  |  | trim_span | schematic |
-| trim_span_high | at least 19.5 | % | 20.17 |  |  | trim_span | schematic |
-| trim_step_min | at least 0.85 | LSB | 0.9998 | 1.101 | 0.8988 | trim_span | schematic |
-| trim_step_max | at most 1.15 | LSB | 1.027 | 1.128 | 0.9251 | trim_span | schematic |
+| image_rejection | at least 30 | dB | 36 | 35.64 | 36.31 | irr, worst of 10 draws | schematic |
+| centre_frequency | 19.2 to 20.8 | MHz | 19.82 | 19.77 | 20.01 | f0 | schematic |
+| gain_ripple | at most 1.5 | dB | 1.202 | 1.277 | 1.3 | ripple | schematic |
+| im3 | at most -35 | dBc | -48.19 | -47.16 | -38.77 | im3 | schematic |
+| output_noise | at most 300 | uV | 145.4 | 147.8 | 142.4 | noise | schematic |
+| supply_current | at most 5 | mA | 3.154 |  |  | idd | schematic |
+| image_rejection_stretch | stretch, at least 38 | dB | 36 | 35.64 | 36.31 | irr, worst of 10 draws | schematic |
+| centre_frequency_untrimmed | quoted | MHz | 19.82 | 18.64 | 21.06 | f0 | schematic |
+| function_typical | at least 30 | dB | 36.53 |  |  | func | schematic |
+| function | at least 30 | dB | 36.53 | 36.4 | 36.5 | func | schematic |
+| startup | at most 50 | us | 13.38 | 17.31 | 9.512 | func | schematic |
+| regulator_stability | at least 45 | deg | 95.24 | 74.46 | 93.84 | reg_loop | schematic |
+| tuning_stability | at least 45 | deg | 94.05 | 95.84 | 91.84 | tune_loop | schematic |
+| unit_output_conductance | 0 to 0.5 | % | 0.204 | 0.1072 | 0.2733 | gm_cell | schematic |
+| unit_matching | at most 0.01 |  | 0.003963 |  |  | gm_match, sigma/mean of 200 draws | schematic |
+| unit_output_conductance_matching | at most 0.367 | % | 0.3556 |  |  | gm_match, sigma of 200 draws | schematic |
+| supply_current_corners | quoted | mA | 3.154 | 2.355 | 4.932 | idd | schematic |
+| unit_output_capacitance | quoted | fF | 85.32 | 82.91 | 89.38 | cell_cap | schematic |
+| well_sweep_zero_bias | quoted | % | -2.62 | -3.467 | -1.464 | well_sweep | schematic |
+| well_bias_peak | at most 1.55 | V | 1.448 | 1.512 | 1.378 | vq_range | schematic |
+| well_bias_peak_high_supply | at most 1.55 | V | 1.452 | 1.523 | 1.378 | vq_range | schematic |
+| well_bias_floor | at least -0.2 | V | -0.1589 | -0.1526 | -0.1575 | vq_range | schematic |
+| well_bias_startup | at most 15 | us | 10.35 | 10.51 | 10.23 | q_start | schematic |
+| image_rejection_band_edge | at least 25 | dB | 25.54 | 25.38 | 25.66 | irr, worst of 10 draws | schematic |
+| gain_ripple_mismatch | at most 1.5 | dB | 1.272 | 1.336 | 1.416 | ripple, worst of 10 draws | schematic |
+| im3_mismatch | at most -35 | dBc |  |  | -38.7 | im3, worst of 3 draws | schematic |
+| trim_span_low | at most -19.5 | % | -20.19 |  |  | trim_span | schematic |
+| trim_span_high | at least 19.5 | % | 20.18 |  |  | trim_span | schematic |
+| trim_step_min | at least 0.85 | LSB | 1 | 1.101 | 0.8989 | trim_span | schematic |
+| trim_step_max | at most 1.15 | LSB | 1.027 | 1.128 | 0.9252 | trim_span | schematic |
 | regulator_dropout | at most 0.15 | V |  | 0.112 |  | ldo_dropout | schematic |
-| regulator_clamp | at most 1.55 | V | 1.441 | 1.501 | 1.377 | ldo_clamp | schematic |
+| regulator_saturation_margin | at least 100 | mV | 217.6 | 140.9 | 141.3 | ldo_margin | schematic |
+| regulator_clamp | at most 1.55 | V | 1.441 | 1.5 | 1.377 | ldo_clamp | schematic |
 | regulator_clamp_high_supply | at most 1.55 | V | 1.445 | 1.506 | 1.377 | ldo_clamp | schematic |
-| rref_short_clamp | at most 1.55 | V | 1.286 | 1.213 | 1.294 | clamp | schematic |
-| rref_short_peak | at most 1.55 | V | 1.286 | 1.213 | 1.296 | clamp | schematic |
-| tuning_startup | at most 35 | us | 15.6 | 26.95 | 13.64 | tune_start | schematic |
-| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.81 to 20.23 | 19.69 to 20.27 | 19.82 to 20.24 | f0, range of 10 draws | schematic |
-| trim_headroom | 1 to 14 |  | 7 to 9 | 4 to 6 | 10 to 12 | f0, range of 10 draws | schematic |
+| rref_short_clamp | at most 1.55 | V | 1.392 | 1.363 | 1.358 | clamp | schematic |
+| rref_short_peak | at most 1.55 | V | 1.392 | 1.363 | 1.359 | clamp | schematic |
+| tune_saturation_margin | at least 100 | mV | 174.6 | 200.2 | 126.5 | tune_margin | schematic |
+| replica_saturation_margin | at least 50 | mV | 175.5 | 260.1 | 79.62 | tune_margin | schematic |
+| tuning_g_error | -1 to 1 | % | 0.0631 | -0.04455 | 0.1805 | tune_start | schematic |
+| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.5 | tune_loop | schematic |
+| tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.994 | tune_start | schematic |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.78 to 20.19 | 19.73 to 20.29 | 19.76 to 20.24 | f0, range of 10 draws | schematic |
+| trim_headroom | 1 to 14 |  | 7 to 9 | 5 to 7 | 9 to 11 | f0, range of 10 draws | schematic |
 <!-- end of results -->
 
 ## Plots
@@ -75,4 +91,4 @@ Sign-off run of commit 9eff8c5.
 
 ![Power-up and the two tones at tt](startup_tt.png)
 
-Both plots are drawn by doc/plots.py from the f0 and func benches at tt (`make plots`).
+Both plots are drawn by doc/plots.py from the f0 and func benches at tt (`make plots` on commit ca10f66).
