@@ -222,6 +222,48 @@ numbered on from the first review.
      - Moot, with the closed loop dropped.
      - none
 
+The well-bias sweep of the new cell (well_sweep, sign-off run of 522109a)
+gives the residual in % of g against the drop of vq above vreg, with vreg set
+for g at each corner. Near the working point it moves by 0.029% of g per mV at
+tt, 0.034% at ss_cold and 0.024% at ff_hot, so +-0.25% of g is +-7 to 10 mV of
+drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner (vreg)
+     - 0 mV
+     - 25 mV
+     - 50 mV
+     - 75 mV
+     - 100 mV
+     - 125 mV
+     - 150 mV
+   * - tt (1.016 V)
+     - -2.62
+     - -1.85
+     - -1.10
+     - -0.37
+     - +0.36
+     - +1.07
+     - +1.76
+   * - ss_cold (1.068 V)
+     - -3.47
+     - -2.57
+     - -1.69
+     - -0.82
+     - +0.03
+     - +0.86
+     - +1.67
+   * - ff_hot (0.997 V)
+     - -1.46
+     - -0.82
+     - -0.19
+     - +0.43
+     - +1.03
+     - +1.63
+     - +2.22
+
 Review of the well bias and the tuning bias
 -------------------------------------------
 
