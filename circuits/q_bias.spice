@@ -43,10 +43,11 @@ xmbs3 pbias bias_start nbias vss sg13_hv_nmos w=1u l=1u
 * level is a replica of nbias lifted by 2.5 uA in xrlevel, about 0.95 V
 * with little slope. xmshunt then takes the output current once vq passes
 * level plus its Vsg, near 1.45 V, so vq stays below 1.55 V when vreg sits
-* at its clamp. Above that vq rides on vreg through xrdrop.
+* at its clamp. Its subthreshold current at 125 C takes a few percent of the
+* drop at ss, which is why it is no wider.
 xmlevel level pbias vdd vdd sg13_hv_pmos w=4u l=2u
 xrlevel level level_low vss rppd w=1u l=200u
 xmlevel_low level_low level_low vss vss sg13_hv_nmos w=2u l=2u
-xmshunt vss level vq vq sg13_lv_pmos w=2u l=1u
+xmshunt vss level vq vq sg13_lv_pmos w=3u l=1u            $ holds vq at 1.542 V after a dip at ss -40 C, bcs
 
 .ends q_bias

@@ -54,6 +54,13 @@ kept is a wider output mirror, which holds its copy at 1.62 V (ss_cold at
 125 C from -0.62 to -0.42%). The residual at 125 C stays below zero at tt and
 ss (see ``signoff/pending``).
 
+**vq over 1.55 V after a supply dip.** At ss, -40 C with bcs passives and
+vref stuck high, the regulator overshoots to 1.542 V after the dip, and vq
+followed it to 1.552 V, because a 2/1 um limiter could not sink the output
+current there. A 3/1 um limiter holds it at 1.542 V (vq_range at that
+crossing). A 4/1 um one held 1.533 V but its leakage took the residual at
+ss, 125 C, 1.62 V from -0.42 to -0.53% of g, against -0.47% with 3/1 um.
+
 **Bench read vq from an AC analysis.** gm_cell first read vq - vreg after an
 AC run, got 0 and quit. It now takes the drop from an operating point.
 
