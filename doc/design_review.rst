@@ -290,7 +290,8 @@ regulator in place of the ldo.
        1.62 V.
      - serious
      - The output mirror was widened (16/4 um) so that it keeps its copy at
-       1.62 V, which takes ss_cold at 125 C from -0.62 to -0.42%. A second
+       1.62 V, which takes ss_cold at 125 C from -0.62 to -0.42% (-0.47%
+       once the limiter was widened for a supply dip at ss, -40 C). A second
        generator with a larger process gain and a flat subtracted level was
        tried and did not fit under vreg at ff, -40 C (failure notes). The
        grid misses stand in ``signoff/pending``.
