@@ -36,36 +36,36 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit 522109a.
+Sign-off run of commit 98ad6df.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| image_rejection | at least 30 | dB | 36 | 35.64 | 36.31 | irr, worst of 10 draws | schematic |
+| image_rejection | at least 30 | dB | 36 | 35.64 | 36.32 | irr, worst of 10 draws | schematic |
 | centre_frequency | 19.2 to 20.8 | MHz | 19.82 | 19.77 | 20.01 | f0 | schematic |
-| gain_ripple | at most 1.5 | dB | 1.202 | 1.277 | 1.3 | ripple | schematic |
-| im3 | at most -35 | dBc | -48.19 | -47.16 | -38.77 | im3 | schematic |
-| output_noise | at most 300 | uV | 145.4 | 147.8 | 142.4 | noise | schematic |
+| gain_ripple | at most 1.5 | dB | 1.202 | 1.277 | 1.298 | ripple | schematic |
+| im3 | at most -35 | dBc | -48.19 | -47.16 | -38.76 | im3 | schematic |
+| output_noise | at most 300 | uV | 145.6 | 148.2 | 142.5 | noise | schematic |
 | supply_current | at most 5 | mA | 3.154 |  |  | idd | schematic |
-| image_rejection_stretch | stretch, at least 38 | dB | 36 | 35.64 | 36.31 | irr, worst of 10 draws | schematic |
+| image_rejection_stretch | stretch, at least 38 | dB | 36 | 35.64 | 36.32 | irr, worst of 10 draws | schematic |
 | centre_frequency_untrimmed | quoted | MHz | 19.82 | 18.64 | 21.06 | f0 | schematic |
 | function_typical | at least 30 | dB | 36.53 |  |  | func | schematic |
 | function | at least 30 | dB | 36.53 | 36.4 | 36.5 | func | schematic |
-| startup | at most 50 | us | 13.38 | 17.31 | 9.512 | func | schematic |
+| startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | schematic |
 | regulator_stability | at least 45 | deg | 95.24 | 74.46 | 93.84 | reg_loop | schematic |
-| tuning_stability | at least 45 | deg | 94.05 | 95.84 | 91.84 | tune_loop | schematic |
-| unit_output_conductance | 0 to 0.5 | % | 0.204 | 0.1072 | 0.2733 | gm_cell | schematic |
+| tuning_stability | at least 45 | deg | 94.05 | 95.84 | 91.83 | tune_loop | schematic |
+| unit_output_conductance | 0 to 0.5 | % | 0.2036 | 0.1072 | 0.2668 | gm_cell | schematic |
 | unit_matching | at most 0.01 |  | 0.003963 |  |  | gm_match, sigma/mean of 200 draws | schematic |
 | unit_output_conductance_matching | at most 0.367 | % | 0.3556 |  |  | gm_match, sigma of 200 draws | schematic |
 | supply_current_corners | quoted | mA | 3.154 | 2.355 | 4.932 | idd | schematic |
 | unit_output_capacitance | quoted | fF | 85.32 | 82.91 | 89.38 | cell_cap | schematic |
 | well_sweep_zero_bias | quoted | % | -2.62 | -3.467 | -1.464 | well_sweep | schematic |
-| well_bias_peak | at most 1.55 | V | 1.448 | 1.512 | 1.378 | vq_range | schematic |
-| well_bias_peak_high_supply | at most 1.55 | V | 1.452 | 1.523 | 1.378 | vq_range | schematic |
-| well_bias_floor | at least -0.2 | V | -0.1589 | -0.1526 | -0.1575 | vq_range | schematic |
+| well_bias_peak | at most 1.55 | V | 1.432 | 1.498 | 1.363 | vq_range | schematic |
+| well_bias_peak_high_supply | at most 1.55 | V | 1.438 | 1.508 | 1.363 | vq_range | schematic |
+| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1577 | vq_range | schematic |
 | well_bias_startup | at most 15 | us | 10.35 | 10.51 | 10.23 | q_start | schematic |
 | image_rejection_band_edge | at least 25 | dB | 25.54 | 25.38 | 25.66 | irr, worst of 10 draws | schematic |
-| gain_ripple_mismatch | at most 1.5 | dB | 1.272 | 1.336 | 1.416 | ripple, worst of 10 draws | schematic |
-| im3_mismatch | at most -35 | dBc |  |  | -38.7 | im3, worst of 3 draws | schematic |
+| gain_ripple_mismatch | at most 1.5 | dB | 1.272 | 1.336 | 1.414 | ripple, worst of 10 draws | schematic |
+| im3_mismatch | at most -35 | dBc |  |  | -38.69 | im3, worst of 3 draws | schematic |
 | trim_span_low | at most -19.5 | % | -20.19 |  |  | trim_span | schematic |
 | trim_span_high | at least 19.5 | % | 20.18 |  |  | trim_span | schematic |
 | trim_step_min | at least 0.85 | LSB | 1 | 1.101 | 0.8989 | trim_span | schematic |
@@ -77,10 +77,10 @@ Sign-off run of commit 522109a.
 | rref_short_clamp | at most 1.55 | V | 1.392 | 1.363 | 1.358 | clamp | schematic |
 | rref_short_peak | at most 1.55 | V | 1.392 | 1.363 | 1.359 | clamp | schematic |
 | tune_saturation_margin | at least 100 | mV | 174.6 | 200.2 | 126.5 | tune_margin | schematic |
-| replica_saturation_margin | at least 50 | mV | 175.5 | 260.1 | 79.62 | tune_margin | schematic |
-| tuning_g_error | -1 to 1 | % | 0.0631 | -0.04455 | 0.1805 | tune_start | schematic |
-| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.5 | tune_loop | schematic |
-| tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.994 | tune_start | schematic |
+| replica_saturation_margin | at least 50 | mV | 175.5 | 260.1 | 79.61 | tune_margin | schematic |
+| tuning_g_error | -1 to 1 | % | 0.0627 | -0.0446 | 0.1741 | tune_start | schematic |
+| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.6 | tune_loop | schematic |
+| tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.992 | tune_start | schematic |
 | centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.78 to 20.19 | 19.73 to 20.29 | 19.76 to 20.24 | f0, range of 10 draws | schematic |
 | trim_headroom | 1 to 14 |  | 7 to 9 | 5 to 7 | 9 to 11 | f0, range of 10 draws | schematic |
 <!-- end of results -->
