@@ -21,7 +21,7 @@ xn3 out_ip out_in out_qp out_qn trim0 trim1 trim2 trim3 vreg vq vss pole_pair
 * node pads, each node's own share of 0.8 C_nom less its cells' capacitance
 * (node 1 carries 11 unit outputs and 7 inputs, node 2 carries 6 and 8,
 * node 3 carries 8 and 7 and the 1 pF differential of the ADC)
-* with about the same series time constant as the trim arrays (67 and 40 Ohm a side)
+* with about the same series time constant as the trim arrays (64 and 41 Ohm a side)
 xp1i1 p1ip p1in cap_cmim w=15.74u l=15.74u
 xp1i2 p1in p1ip cap_cmim w=15.74u l=15.74u
 xp1q1 p1qp p1qn cap_cmim w=15.74u l=15.74u

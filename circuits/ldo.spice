@@ -54,7 +54,7 @@ xm2 fold_out fb_in tail tail sg13_hv_pmos w=100u l=0.5u ng=10
 * That takes their Vdsat at ff 125 C from 0.29 to 0.20 V and leaves room for
 * the input pair above the folding nodes.
 xmfp nfold pbias vdd vdd sg13_hv_pmos w=4u l=2u        $ 2.5 uA
-xmfd nfold nfold vss vss sg13_hv_nmos w=8u l=2u
+xmfd nfold nfold vss vss sg13_hv_nmos w=8u l=2u        $ a quarter of the sinks' density
 xmf1 fold_ref nfold vss vss sg13_hv_nmos w=32u l=2u ng=4 $ 10 uA folding sinks
 xmf2 fold_out nfold vss vss sg13_hv_nmos w=32u l=2u ng=4
 xmc1 mirror ncasc fold_ref vss sg13_hv_nmos w=4u l=1u

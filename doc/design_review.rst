@@ -303,9 +303,9 @@ regulator in place of the ldo.
        (sigma) over temperature.
      - serious
      - dV doubled to 49 to 78 mV over corners and crossings. The replica's
-       cross-coupled NMOS keep at least 72 mV of saturation margin, and the
+       cross-coupled NMOS keep at least 71.8 mV of saturation margin, and the
        integrator's Miller capacitor grew with it (4.6 pF), which keeps the
-       crossover at 105 to 260 kHz (86 kHz at ss, 125 C, 1.62 V). The g error
+       crossover at 105 to 260 kHz (87 kHz at ss, 125 C, 1.62 V). The g error
        from the replica's 1.8 mV of offset is about 3% (sigma), and the
        untrimmed centre spreads over codes 5 to 11 in ten draws a corner
        (f0 with mismatch, against 4 to 12 with the small dV). A replica whose outputs do not swing
@@ -375,6 +375,6 @@ out of the terminations of nodes 1 and 3:
 
 The edge stays at 10 MHz. A 9.8 MHz edge buys 0.25 dB at the band edge but
 takes the worst ripple past the 1.5 dB that every corner must meet with
-mismatch, while the transistor filter already reads 25.65 to 26.04 dB at the
-band edge on nominal devices (irr at its nearest code, tt, ss_cold and
-ff_hot).
+mismatch, while the transistor filter already reads 25.38 to 25.66 dB at the
+band edge with ten mismatch draws a corner (image_rejection_band_edge,
+sign-off run of 98ad6df).

@@ -238,8 +238,8 @@ with the mirror degeneration cut to 60 mV.
 **Replica at the triode edge.** With dV near 125 mV at ff_hot the replica's
 NMOS sat 8 mV inside triode. dV was first cut to 25 to 40 mV, which kept 100
 mV of margin but raised the g error from offsets to 4.6% (sigma) at tt. dV is
-now 53 to 78 mV over corners and crossings, which leaves the replica's
-cross-coupled NMOS at least 72 mV (tune_margin).
+now 49 to 78 mV over corners and crossings, which leaves the replica's
+cross-coupled NMOS at least 71.8 mV (tune_margin, make crossings).
 
 **Slow recovery from the clamp.** While the clamp held vref, the first stage
 wound down, and start-up took 32 us at ss_cold with -3 mV of offset. The clamp
