@@ -1,0 +1,20 @@
+"""Writes doc/pole_pair_layout.png from the built GDS (make layout-plot)."""
+import os
+import sys
+
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pole_pair.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/pole_pair_layout.png"
+lyp = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "tech", "sg13g2.lyp")
+
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.load_layout(gds, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.zoom_fit()
+view.save_image(png, 900, 900)
+print(f"wrote {png} from {gds}")
