@@ -1,10 +1,12 @@
 # aureate-ladder
 CONFIG := signoff/aureate_ladder.toml
 PYTHON ?= python3
+# the Python that has the klayout module
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
 BLOCK_BENCHES := gm_cell cell_cap well_sweep trim_span reg_loop ldo_dropout ldo_clamp ldo_margin tune_loop tune_margin tune_start clamp q_start vq_range
 
-.PHONY: setup results blocks test signoff plots readme crossings
+.PHONY: setup results blocks test signoff plots readme crossings layout layout-plot
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -25,7 +27,17 @@ blocks: setup
 test: setup
 	OPENBLAS_NUM_THREADS=1 $(PYTHON) -m pytest -q tests
 
-signoff: setup
+# the drawn pole pair, from its script
+layout: build/gds/pole_pair.gds
+
+build/gds/pole_pair.gds: layout/pole_pair.py layout/pdk.py layout/trim_array.py layout/cross_cells.py
+	$(KLAYOUT_PYTHON) layout/pole_pair.py $@
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) doc/layout_plot.py build/gds/pole_pair.gds doc/pole_pair_layout.png
+
+signoff: setup layout
+	signoff run signoff/pole_pair.toml
 	signoff run $(CONFIG)
 
 # the datasheet's plots, from fresh runs at the typical corner

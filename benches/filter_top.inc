@@ -1,6 +1,5 @@
 * whole filter with its bench parts, shared by the filter benches
 
-.include ../circuits/pole_pair.spice
 .include ../circuits/ladder.spice
 .include ../circuits/gm_tune.spice
 .include ../circuits/aureate_ladder.spice

@@ -1,5 +1,4 @@
 * the whole ladder as the regulator's load, inputs quiet, ADC loads on the outputs
-.include ../circuits/pole_pair.spice
 .include ../circuits/ladder.spice
 xfilter 0 0 0 0 out_ip out_in out_qp out_qn 0 0 0 0 vcm vreg vq 0 ladder
 cadc1 out_ip 0 2p

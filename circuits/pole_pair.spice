@@ -10,10 +10,4 @@ xcq qp qn t0 t1 t2 t3 vss trim_cap
 xiq ip in qp qn vreg vq vss nauta_gm size=4
 xqi qp qn in ip vreg vq vss nauta_gm size=4
 
-* node wiring between the cells and the arrays
-xwip ip vss cparasitic c=10f
-xwin in vss cparasitic c=10f
-xwqp qp vss cparasitic c=10f
-xwqn qn vss cparasitic c=10f
-
 .ends pole_pair

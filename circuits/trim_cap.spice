@@ -3,17 +3,20 @@
 .subckt trim_cap p n t0 t1 t2 t3 vss
 
 * series resistance for phase lead, 36 Ohm a side
+* 5.56/0.5 um, because the kit's rppd is drawn no shorter than 0.5 um
 * With the 1.55 pF of the array at code 8 it puts a zero near 0.11 ns, which
 * takes out most of the cells' own excess phase (0.15 ns at tt) and with it
 * the passband peaking and the narrowed band that the lag causes.
-xrp p pc vss rppd w=4u l=0.28u
-xrn n nc vss rppd w=4u l=0.28u
+xrp p pc vss rppd w=5.56u l=0.5u
+xrn n nc vss rppd w=5.56u l=0.5u
 
 * fixed part, two halves turned opposite ways so p and n see the same plates
-* 2 x 277 fF, node 3's share of 0.8 C_nom once its cells' 0.96 pF is taken
-* off, sized from the cells' measured output capacitance (85 fF a unit)
-xf1 pc nc cap_cmim w=13.52u l=13.52u
-xf2 nc pc cap_cmim w=13.52u l=13.52u
+* 2 x 196 fF. At 13.52 um (2 x 277 fF) it was node 3's share of 0.8 C_nom
+* once its cells' 0.96 pF is taken off; the drawn pole pair's wiring adds
+* about 158 fF differential (pole bench, 36.3 against 33.3 MHz at tt), so
+* the fixed part gives that back.
+xf1 pc nc cap_cmim w=11.4u l=11.4u
+xf2 nc pc cap_cmim w=11.4u l=11.4u
 
 * bank: unit 10.8 x 10.8 um = 177 fF a side, one LSB of 85 fF differential
 * once the off switch and bottom-plate wiring (5 fF a unit) are taken off
@@ -61,15 +64,5 @@ xb3n8 nc b3n cap_cmim w=10.8u l=10.8u
 * loss of the whole bank at 20 MHz is near 0.25% of g with 1.08 V on the gates
 xs3p b3p t3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
 xs3n b3n t3 vss vss sg13_lv_nmos w=40u l=0.13u ng=8
-
-* bottom-plate and switch wiring
-xw0p b0p vss cparasitic c=2f
-xw0n b0n vss cparasitic c=2f
-xw1p b1p vss cparasitic c=4f
-xw1n b1n vss cparasitic c=4f
-xw2p b2p vss cparasitic c=8f
-xw2n b2n vss cparasitic c=8f
-xw3p b3p vss cparasitic c=16f
-xw3n b3n vss cparasitic c=16f
 
 .ends trim_cap

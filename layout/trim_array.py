@@ -8,7 +8,7 @@ import pdk  # noqa: E402
 # unit grid
 PITCH = 13.0
 UNIT = 10.8
-FIXED = 13.52
+FIXED = 11.4
 COLUMN_NETS = ["ip", "qp", "qn", "in", "in", "qn", "qp", "ip"]
 ROW_BITS = [3, 2, 3, 1, 3, 2, 3]
 TRACK_OFFSET = {3: -4.5, 2: -1.5, 1: 1.5, 0: 4.5}
