@@ -49,7 +49,7 @@ plots: setup
 
 # the README's results table, from the last sign-off run
 readme:
-	$(PYTHON) doc/results.py build/signoff/aureate_ladder/spec/values.csv
+	$(PYTHON) doc/results.py build/signoff/aureate_ladder/spec/values.csv build/signoff/pole_pair/spec/values.csv
 
 # the blocks' shortest benches at the crossings of the specification's ranges, recorded in doc/crossings.md
 crossings: setup

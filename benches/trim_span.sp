@@ -1,4 +1,4 @@
-* trim_span: one node's trim capacitor at all 16 codes
+* trim_span: one node's trim capacitor at all 16 codes, schematic array without wiring
 
 vhigh high 0 {dvdd}
 

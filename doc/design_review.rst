@@ -378,3 +378,70 @@ takes the worst ripple past the 1.5 dB that every corner must meet with
 mismatch, while the transistor filter already reads 25.38 to 25.66 dB at the
 band edge with ten mismatch draws a corner (image_rejection_band_edge,
 sign-off run of 98ad6df).
+
+Drawn pole pair
+---------------
+
+The pole pair is drawn by ``layout/pole_pair.py`` and judged by
+``signoff/pole_pair.toml`` (DRC, LVS, extraction and the pole row), and the
+filter benches of the sign-off run simulate its extracted netlist in all three
+ladder nodes. The table compares the last sign-off run before the layout
+(98ad6df, schematic with estimated wire loads of 10 fF a node and 2 to 16 fF a
+bit net) with the first on the extracted pole pair (245c613, ``bash .ci/run``
+on a clean clone). Between the two, the fixed part of the trim array went from
+13.52 to 11.4 um to give back the drawn wiring (doc/failures.rst), and the
+wire loads left the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, schematic / extracted
+     - ss_cold, schematic / extracted
+     - ff_hot, schematic / extracted
+   * - Image rejection at -20 MHz, worst of 10 draws (dB)
+     - 36.00 / 35.96
+     - 35.64 / 35.71
+     - 36.32 / 36.20
+   * - Band edge, worst of 10 draws (dB)
+     - 25.54 / 25.46
+     - 25.38 / 25.43
+     - 25.66 / 25.70
+   * - Centre frequency after trim (MHz)
+     - 19.82 / 19.90
+     - 19.77 / 20.01
+     - 20.01 / 20.10
+   * - Centre frequency at code 8 (MHz)
+     - 19.82 / 19.90
+     - 18.64 / 18.80
+     - 21.06 / 21.05
+   * - Gain ripple, nominal (dB)
+     - 1.20 / 1.10
+     - 1.28 / 1.03
+     - 1.30 / 1.33
+   * - Gain ripple, worst of 10 draws (dB)
+     - 1.27 / 1.27
+     - 1.34 / 1.11
+     - 1.41 / 1.35
+   * - Trim codes over 10 draws
+     - 7 to 9 / 6 to 9
+     - 5 to 7 / 4 to 7
+     - 9 to 11 / 9 to 11
+
+Image rejection and the band edge move by 0.12 dB at most, within the spread
+of the draws, and IM3 and noise by less than 0.2 dB and 1 uV. The centre
+frequency at code 8 is within 0.16 MHz of the schematic's, which the resized
+fixed part was meant to do. The trimmed centre frequency and the ripple moved
+more, because the drawn bit-net wiring makes the trim steps uneven (0.78 to
+1.42 LSB at tt in trim_span_drawn), so the nearest code lands in another place
+on the response. This is the cost of the layout that is still open: the bit
+lines in the channel run the full array width between vss shields, about
+33 fF each whatever the bit's weight. The trim_span bench stays on the
+schematic array without wiring, as the block's own figure, and
+trim_span_drawn carries the drawn wiring; its rows are on signoff/pending.
+
+The wiring on the I and Q top-plate nets differs by 9.5 fF in all (206 fF for
+I against 216 fF for Q, pole pair's extraction), about 0.3% of a node's
+capacitance. It comes from the order of the top-plate buses and is not
+cancelled by the common centroid, because it is wiring and not a gradient.
+The image rejection above already includes it.

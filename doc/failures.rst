@@ -274,3 +274,34 @@ divider load on Rref. The output-side summing resistors are 1.4% shorter.
 
 **Crossover fell with the real regulator.** The regulator's lower gain gave
 108 kHz at ff_hot. The Miller capacitor went from 4.0 to 3.3 pF.
+
+Pole pair layout
+----------------
+
+**Series resistor shorter than the kit draws.** trim_cap's series rppd was
+4/0.28 um, and the kit's PCell draws no rppd shorter than 0.5 um. It is now
+5.56/0.5 um, which keeps 36 Ohm a side with the model's end resistance.
+
+**Well ties of vq too close to the vreg well.** The first cross-coupling
+block kept 1.95 um between the vq and vreg wells and failed NBL.c and NBL.d,
+because the ntap's nBuLay needs 3.2 um of PWell to the other tie and 2.2 um to
+the other well. The wells are now 3.25 um apart.
+
+**Pole 8% low once drawn.** The first extraction gave 33.3 MHz at tt
+(pole bench) against 36.3 MHz for the schematic without wire loads. The drawn
+wiring (TopMetal2 buses over the array, the bottom-plate tracks and the
+cells' trunks) adds about 158 fF differential to each node pair, where the
+schematic had estimated 5 fF. The fixed part of the trim array went from
+13.52 to 11.4 um to give it back, and the extracted pole is now 36.35, 34.45
+and 38.3 MHz at tt, ss_cold and ff_hot.
+
+**Trim span and steps with the drawn bottom-plate wiring.** The extraction
+puts 53, 67, 88 and 117 fF on the bit nets of bits 0 to 3 (about 33 fF of it is
+the channel's bit line between its vss shields, the same for every bit), where
+trim_cap had estimated 2 to 16 fF. An off unit keeps its series share of that
+wiring, so bit 0 loses a quarter of its step and bit 3 little. trim_span_drawn
+(trim_span with these loads) gives -18.3 to +18.3% at tt and steps of 0.78 to
+1.42 LSB, against -20.4 to +20.4% and 1.01 to 1.04 LSB without them. The
+filter benches see this on the extracted pole pair through their trim search.
+Not yet mended: the bit lines have to be shortened (each only across its own
+two columns, the switches under them) or the bank resized for the wiring.

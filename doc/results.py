@@ -1,8 +1,8 @@
-"""Write the results table of the README and the datasheet from a sign-off run's spec/values.csv.
+"""Write the results table of the README and the datasheet from the sign-off runs' spec/values.csv.
 
 Generator of the tables between the results markers in README.md and
-doc/datasheet.md; run by
-`make readme` after `make signoff`.
+doc/datasheet.md; run by `make readme` after `make signoff`. The arguments are
+the models run's values.csv and then the pole pair's.
 """
 
 import csv
@@ -13,26 +13,34 @@ from collections import defaultdict
 from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
-values_csv = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "build/signoff/aureate_ladder/spec/values.csv"
+values_csvs = [Path(name) for name in sys.argv[1:]] or [root / "build/signoff/aureate_ladder/spec/values.csv",
+                                                       root / "build/signoff/pole_pair/spec/values.csv"]
 corners = ["tt", "ss_cold", "ff_hot"]
 
 rows = {}
-for name in ("signoff/aureate_ladder.limits.toml", "signoff/aureate_ladder.toml"):
+for name in ("signoff/aureate_ladder.limits.toml", "signoff/aureate_ladder.toml", "signoff/pole_pair.toml"):
     for row in tomllib.loads((root / name).read_text()).get("spec", []):
         rows[row["name"]] = row
 
 low = defaultdict(dict)
 high = defaultdict(dict)
 views = defaultdict(set)
-with open(values_csv, newline="") as stream:
-    for record in csv.DictReader(stream):
-        if record["row"] not in rows or not record["value"]:
-            continue
-        corner = record["where"].split()[0].rstrip(",")
-        value = float(record["value"])
-        low[record["row"]][corner] = min(value, low[record["row"]].get(corner, value))
-        high[record["row"]][corner] = max(value, high[record["row"]].get(corner, value))
-        views[record["row"]].add(record["netlist"])
+# the filter benches hold the drawn core; signoff's column names the rest of the netlist
+FILTER_BENCHES = {"irr", "f0", "ripple", "im3", "noise", "idd", "func"}
+NETLISTS = {"layout": "extracted"}
+for values_csv in values_csvs:
+    with open(values_csv, newline="") as stream:
+        for record in csv.DictReader(stream):
+            if record["row"] not in rows or not record["value"]:
+                continue
+            corner = record["where"].split()[0].rstrip(",")
+            value = float(record["value"])
+            low[record["row"]][corner] = min(value, low[record["row"]].get(corner, value))
+            high[record["row"]][corner] = max(value, high[record["row"]].get(corner, value))
+            netlist = NETLISTS.get(record["netlist"], record["netlist"])
+            if rows[record["row"]]["figure"].split(".")[0] in FILTER_BENCHES:
+                netlist = "extracted pole pair, schematic elsewhere"
+            views[record["row"]].add(netlist)
 
 
 def shown(row, name, corner):
@@ -56,7 +64,8 @@ def limit(row):
 
 
 commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True).stdout.strip()
-dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "aureate", "signoff/aureate_ladder.toml"],
+dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "circuits", "benches", "aureate", "layout",
+                        "signoff/aureate_ladder.toml", "signoff/pole_pair.toml"],
                        cwd=root, capture_output=True, text=True).stdout.strip()
 lines = [f"Sign-off run of commit {commit or 'unknown'}" + (" with uncommitted changes" if dirty else "") + ".", "",
          "| Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |", "|---|---|---|---|---|---|---|---|"]

@@ -31,40 +31,40 @@ aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz l
 The table is made by doc/results.py from the last whole sign-off run (`signoff run signoff/aureate_ladder.toml`, kept in build/signoff/aureate_ladder/spec/values.csv). Every figure comes from the schematic netlists (no layout is drawn yet), at the corner of its column; a row with draws shows the worst of its mismatch samples. Rows with no value in a column are not run at that corner. The rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit 98ad6df.
+Sign-off run of commit 245c613 (`bash .ci/run` on a clean clone).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| image_rejection | at least 30 | dB | 36 | 35.64 | 36.32 | irr, worst of 10 draws | schematic |
-| centre_frequency | 19.2 to 20.8 | MHz | 19.82 | 19.77 | 20.01 | f0 | schematic |
-| gain_ripple | at most 1.5 | dB | 1.202 | 1.277 | 1.298 | ripple | schematic |
-| im3 | at most -35 | dBc | -48.19 | -47.16 | -38.76 | im3 | schematic |
-| output_noise | at most 300 | uV | 145.6 | 148.2 | 142.5 | noise | schematic |
-| supply_current | at most 5 | mA | 3.154 |  |  | idd | schematic |
-| image_rejection_stretch | stretch, at least 38 | dB | 36 | 35.64 | 36.32 | irr, worst of 10 draws | schematic |
-| centre_frequency_untrimmed | quoted | MHz | 19.82 | 18.64 | 21.06 | f0 | schematic |
-| function_typical | at least 30 | dB | 36.53 |  |  | func | schematic |
-| function | at least 30 | dB | 36.53 | 36.4 | 36.5 | func | schematic |
-| startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | schematic |
-| regulator_stability | at least 45 | deg | 95.24 | 74.46 | 93.84 | reg_loop | schematic |
-| tuning_stability | at least 45 | deg | 94.05 | 95.84 | 91.83 | tune_loop | schematic |
+| image_rejection | at least 30 | dB | 35.96 | 35.71 | 36.2 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency | 19.2 to 20.8 | MHz | 19.9 | 20.01 | 20.1 | f0 | extracted pole pair, schematic elsewhere |
+| gain_ripple | at most 1.5 | dB | 1.102 | 1.026 | 1.327 | ripple | extracted pole pair, schematic elsewhere |
+| im3 | at most -35 | dBc | -48.24 | -47.31 | -38.94 | im3 | extracted pole pair, schematic elsewhere |
+| output_noise | at most 300 | uV | 145.5 | 148.2 | 142.9 | noise | extracted pole pair, schematic elsewhere |
+| supply_current | at most 5 | mA | 3.154 |  |  | idd | extracted pole pair, schematic elsewhere |
+| image_rejection_stretch | stretch, at least 38 | dB | 35.96 | 35.71 | 36.2 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency_untrimmed | quoted | MHz | 19.9 | 18.8 | 21.05 | f0 | extracted pole pair, schematic elsewhere |
+| function_typical | at least 30 | dB | 36.48 |  |  | func | extracted pole pair, schematic elsewhere |
+| function | at least 30 | dB | 36.48 | 36.26 | 36.46 | func | extracted pole pair, schematic elsewhere |
+| startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | extracted pole pair, schematic elsewhere |
+| regulator_stability | at least 45 | deg | 95.24 | 74.47 | 93.84 | reg_loop | schematic |
+| tuning_stability | at least 45 | deg | 94.06 | 95.85 | 91.84 | tune_loop | schematic |
 | unit_output_conductance | 0 to 0.5 | % | 0.2036 | 0.1072 | 0.2668 | gm_cell | schematic |
 | unit_matching | at most 0.01 |  | 0.003963 |  |  | gm_match, sigma/mean of 200 draws | schematic |
 | unit_output_conductance_matching | at most 0.367 | % | 0.3556 |  |  | gm_match, sigma of 200 draws | schematic |
-| supply_current_corners | quoted | mA | 3.154 | 2.355 | 4.932 | idd | schematic |
+| supply_current_corners | quoted | mA | 3.154 | 2.355 | 4.932 | idd | extracted pole pair, schematic elsewhere |
 | unit_output_capacitance | quoted | fF | 85.32 | 82.91 | 89.38 | cell_cap | schematic |
 | well_sweep_zero_bias | quoted | % | -2.62 | -3.467 | -1.464 | well_sweep | schematic |
 | well_bias_peak | at most 1.55 | V | 1.432 | 1.498 | 1.363 | vq_range | schematic |
-| well_bias_peak_high_supply | at most 1.55 | V | 1.438 | 1.508 | 1.363 | vq_range | schematic |
-| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1577 | vq_range | schematic |
+| well_bias_peak_high_supply | at most 1.55 | V | 1.437 | 1.508 | 1.363 | vq_range | schematic |
+| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1578 | vq_range | schematic |
 | well_bias_startup | at most 15 | us | 10.35 | 10.51 | 10.23 | q_start | schematic |
-| image_rejection_band_edge | at least 25 | dB | 25.54 | 25.38 | 25.66 | irr, worst of 10 draws | schematic |
-| gain_ripple_mismatch | at most 1.5 | dB | 1.272 | 1.336 | 1.414 | ripple, worst of 10 draws | schematic |
-| im3_mismatch | at most -35 | dBc |  |  | -38.69 | im3, worst of 3 draws | schematic |
-| trim_span_low | at most -19.5 | % | -20.19 |  |  | trim_span | schematic |
-| trim_span_high | at least 19.5 | % | 20.18 |  |  | trim_span | schematic |
-| trim_step_min | at least 0.85 | LSB | 1 | 1.101 | 0.8989 | trim_span | schematic |
-| trim_step_max | at most 1.15 | LSB | 1.027 | 1.128 | 0.9252 | trim_span | schematic |
+| image_rejection_band_edge | at least 25 | dB | 25.46 | 25.43 | 25.7 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| gain_ripple_mismatch | at most 1.5 | dB | 1.268 | 1.111 | 1.345 | ripple, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| im3_mismatch | at most -35 | dBc |  |  | -38.78 | im3, worst of 3 draws | extracted pole pair, schematic elsewhere |
+| trim_span_low | at most -19.5 | % | -20.41 |  |  | trim_span | schematic |
+| trim_span_high | at least 19.5 | % | 20.4 |  |  | trim_span | schematic |
+| trim_step_min | at least 0.85 | LSB | 1.011 | 1.113 | 0.9087 | trim_span | schematic |
+| trim_step_max | at most 1.15 | LSB | 1.039 | 1.141 | 0.9356 | trim_span | schematic |
 | regulator_dropout | at most 0.15 | V |  | 0.112 |  | ldo_dropout | schematic |
 | regulator_saturation_margin | at least 100 | mV | 217.6 | 140.9 | 141.3 | ldo_margin | schematic |
 | regulator_clamp | at most 1.55 | V | 1.441 | 1.5 | 1.377 | ldo_clamp | schematic |
@@ -74,10 +74,11 @@ Sign-off run of commit 98ad6df.
 | tune_saturation_margin | at least 100 | mV | 174.6 | 200.2 | 126.5 | tune_margin | schematic |
 | replica_saturation_margin | at least 50 | mV | 175.5 | 260.1 | 79.61 | tune_margin | schematic |
 | tuning_g_error | -1 to 1 | % | 0.0627 | -0.0446 | 0.1741 | tune_start | schematic |
-| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.6 | tune_loop | schematic |
+| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.7 | tune_loop | schematic |
 | tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.992 | tune_start | schematic |
-| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.78 to 20.19 | 19.73 to 20.29 | 19.76 to 20.24 | f0, range of 10 draws | schematic |
-| trim_headroom | 1 to 14 |  | 7 to 9 | 5 to 7 | 9 to 11 | f0, range of 10 draws | schematic |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.85 to 20.32 | 19.93 to 20.29 | 19.81 to 20.2 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| trim_headroom | 1 to 14 |  | 6 to 9 | 4 to 7 | 9 to 11 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| pole_frequency | 32.5 to 40.5 | MHz | 36.35 | 34.45 | 38.3 | pole | extracted |
 <!-- end of results -->
 
 ## Running it
@@ -89,7 +90,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make results` | installs what the benches need, runs the filter's benches at the typical corner and prints one line of figures for each |
 | `make test` | installs what the tests need and runs the tests of the measurement code |
 
-`make signoff` runs the whole sign-off (`signoff run signoff/aureate_ladder.toml`), which `.ci/run` also does after the tests, followed by the pending list and the wall time.
+`make layout` draws the pole pair (build/gds/pole_pair.gds) from its KLayout script with the Python that has the klayout module (`$PYTHON_EXE`). `make signoff` draws it and runs both sign-off configurations: `signoff run signoff/pole_pair.toml` (DRC, LVS, extraction and the pole pair's own row) and `signoff run signoff/aureate_ladder.toml` (every row of the specification, with the filter benches on the extracted pole pair). `.ci/run` does the same after the tests, followed by the pending list and the wall time.
 
 The project needs the `signoff` command, which is installed on the project's machines, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification are missed or not built, they stand in `signoff/pending` with their reasons and the run ends `SIGNOFF OPEN`.
 
@@ -100,6 +101,7 @@ The project needs the `signoff` command, which is installed on the project's mac
 | circuits/ | one block a file: nauta_gm, trim_cap, pole_pair, ladder, gm_tune, ldo, q_bias and the top aureate_ladder |
 | benches/ | ngspice decks, one for each bench name of the sign-off |
 | aureate/ | the measurement code (image rejection, centre frequency, ripple, IM3, transient function) that the benches' post steps call |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the pole pair's KLayout scripts: kit access (pdk.py), the interleaved trim arrays, the cross-coupling cells and the block that joins them |
+| signoff/ | the sign-off configurations (the whole IP and the drawn pole pair), the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs (cases/) and the planted faults (faults/) |
 | doc/ | the datasheet, the design review, the design failures met, the crossing runs, and the generators of the plots and tables |

@@ -1,6 +1,6 @@
 # aureate-ladder datasheet
 
-aureate-ladder is a complex third-order Butterworth band-pass filter for the 20 MHz low IF of a 5 GHz OFDM receiver, on IHP SG13G2. It passes 10 to 30 MHz and rejects the image band at -10 to -30 MHz. The figures below come from the sign-off run of the schematic (no layout yet), named per row by its bench.
+aureate-ladder is a complex third-order Butterworth band-pass filter for the 20 MHz low IF of a 5 GHz OFDM receiver, on IHP SG13G2. It passes 10 to 30 MHz and rejects the image band at -10 to -30 MHz. The figures below come from the sign-off run named above the results table. The filter benches simulate the drawn pole pair as extracted (capacitance only) and every other block as its schematic; each row names its bench and netlist.
 
 ## Operation
 
@@ -36,40 +36,40 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit 98ad6df.
+Sign-off run of commit 245c613 (`bash .ci/run` on a clean clone).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| image_rejection | at least 30 | dB | 36 | 35.64 | 36.32 | irr, worst of 10 draws | schematic |
-| centre_frequency | 19.2 to 20.8 | MHz | 19.82 | 19.77 | 20.01 | f0 | schematic |
-| gain_ripple | at most 1.5 | dB | 1.202 | 1.277 | 1.298 | ripple | schematic |
-| im3 | at most -35 | dBc | -48.19 | -47.16 | -38.76 | im3 | schematic |
-| output_noise | at most 300 | uV | 145.6 | 148.2 | 142.5 | noise | schematic |
-| supply_current | at most 5 | mA | 3.154 |  |  | idd | schematic |
-| image_rejection_stretch | stretch, at least 38 | dB | 36 | 35.64 | 36.32 | irr, worst of 10 draws | schematic |
-| centre_frequency_untrimmed | quoted | MHz | 19.82 | 18.64 | 21.06 | f0 | schematic |
-| function_typical | at least 30 | dB | 36.53 |  |  | func | schematic |
-| function | at least 30 | dB | 36.53 | 36.4 | 36.5 | func | schematic |
-| startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | schematic |
-| regulator_stability | at least 45 | deg | 95.24 | 74.46 | 93.84 | reg_loop | schematic |
-| tuning_stability | at least 45 | deg | 94.05 | 95.84 | 91.83 | tune_loop | schematic |
+| image_rejection | at least 30 | dB | 35.96 | 35.71 | 36.2 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency | 19.2 to 20.8 | MHz | 19.9 | 20.01 | 20.1 | f0 | extracted pole pair, schematic elsewhere |
+| gain_ripple | at most 1.5 | dB | 1.102 | 1.026 | 1.327 | ripple | extracted pole pair, schematic elsewhere |
+| im3 | at most -35 | dBc | -48.24 | -47.31 | -38.94 | im3 | extracted pole pair, schematic elsewhere |
+| output_noise | at most 300 | uV | 145.5 | 148.2 | 142.9 | noise | extracted pole pair, schematic elsewhere |
+| supply_current | at most 5 | mA | 3.154 |  |  | idd | extracted pole pair, schematic elsewhere |
+| image_rejection_stretch | stretch, at least 38 | dB | 35.96 | 35.71 | 36.2 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency_untrimmed | quoted | MHz | 19.9 | 18.8 | 21.05 | f0 | extracted pole pair, schematic elsewhere |
+| function_typical | at least 30 | dB | 36.48 |  |  | func | extracted pole pair, schematic elsewhere |
+| function | at least 30 | dB | 36.48 | 36.26 | 36.46 | func | extracted pole pair, schematic elsewhere |
+| startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | extracted pole pair, schematic elsewhere |
+| regulator_stability | at least 45 | deg | 95.24 | 74.47 | 93.84 | reg_loop | schematic |
+| tuning_stability | at least 45 | deg | 94.06 | 95.85 | 91.84 | tune_loop | schematic |
 | unit_output_conductance | 0 to 0.5 | % | 0.2036 | 0.1072 | 0.2668 | gm_cell | schematic |
 | unit_matching | at most 0.01 |  | 0.003963 |  |  | gm_match, sigma/mean of 200 draws | schematic |
 | unit_output_conductance_matching | at most 0.367 | % | 0.3556 |  |  | gm_match, sigma of 200 draws | schematic |
-| supply_current_corners | quoted | mA | 3.154 | 2.355 | 4.932 | idd | schematic |
+| supply_current_corners | quoted | mA | 3.154 | 2.355 | 4.932 | idd | extracted pole pair, schematic elsewhere |
 | unit_output_capacitance | quoted | fF | 85.32 | 82.91 | 89.38 | cell_cap | schematic |
 | well_sweep_zero_bias | quoted | % | -2.62 | -3.467 | -1.464 | well_sweep | schematic |
 | well_bias_peak | at most 1.55 | V | 1.432 | 1.498 | 1.363 | vq_range | schematic |
-| well_bias_peak_high_supply | at most 1.55 | V | 1.438 | 1.508 | 1.363 | vq_range | schematic |
-| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1577 | vq_range | schematic |
+| well_bias_peak_high_supply | at most 1.55 | V | 1.437 | 1.508 | 1.363 | vq_range | schematic |
+| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1578 | vq_range | schematic |
 | well_bias_startup | at most 15 | us | 10.35 | 10.51 | 10.23 | q_start | schematic |
-| image_rejection_band_edge | at least 25 | dB | 25.54 | 25.38 | 25.66 | irr, worst of 10 draws | schematic |
-| gain_ripple_mismatch | at most 1.5 | dB | 1.272 | 1.336 | 1.414 | ripple, worst of 10 draws | schematic |
-| im3_mismatch | at most -35 | dBc |  |  | -38.69 | im3, worst of 3 draws | schematic |
-| trim_span_low | at most -19.5 | % | -20.19 |  |  | trim_span | schematic |
-| trim_span_high | at least 19.5 | % | 20.18 |  |  | trim_span | schematic |
-| trim_step_min | at least 0.85 | LSB | 1 | 1.101 | 0.8989 | trim_span | schematic |
-| trim_step_max | at most 1.15 | LSB | 1.027 | 1.128 | 0.9252 | trim_span | schematic |
+| image_rejection_band_edge | at least 25 | dB | 25.46 | 25.43 | 25.7 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| gain_ripple_mismatch | at most 1.5 | dB | 1.268 | 1.111 | 1.345 | ripple, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| im3_mismatch | at most -35 | dBc |  |  | -38.78 | im3, worst of 3 draws | extracted pole pair, schematic elsewhere |
+| trim_span_low | at most -19.5 | % | -20.41 |  |  | trim_span | schematic |
+| trim_span_high | at least 19.5 | % | 20.4 |  |  | trim_span | schematic |
+| trim_step_min | at least 0.85 | LSB | 1.011 | 1.113 | 0.9087 | trim_span | schematic |
+| trim_step_max | at most 1.15 | LSB | 1.039 | 1.141 | 0.9356 | trim_span | schematic |
 | regulator_dropout | at most 0.15 | V |  | 0.112 |  | ldo_dropout | schematic |
 | regulator_saturation_margin | at least 100 | mV | 217.6 | 140.9 | 141.3 | ldo_margin | schematic |
 | regulator_clamp | at most 1.55 | V | 1.441 | 1.5 | 1.377 | ldo_clamp | schematic |
@@ -79,11 +79,31 @@ Sign-off run of commit 98ad6df.
 | tune_saturation_margin | at least 100 | mV | 174.6 | 200.2 | 126.5 | tune_margin | schematic |
 | replica_saturation_margin | at least 50 | mV | 175.5 | 260.1 | 79.61 | tune_margin | schematic |
 | tuning_g_error | -1 to 1 | % | 0.0627 | -0.0446 | 0.1741 | tune_start | schematic |
-| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.6 | tune_loop | schematic |
+| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.7 | tune_loop | schematic |
 | tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.992 | tune_start | schematic |
-| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.78 to 20.19 | 19.73 to 20.29 | 19.76 to 20.24 | f0, range of 10 draws | schematic |
-| trim_headroom | 1 to 14 |  | 7 to 9 | 5 to 7 | 9 to 11 | f0, range of 10 draws | schematic |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.85 to 20.32 | 19.93 to 20.29 | 19.81 to 20.2 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| trim_headroom | 1 to 14 |  | 6 to 9 | 4 to 7 | 9 to 11 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| pole_frequency | 32.5 to 40.5 | MHz | 36.35 | 34.45 | 38.3 | pole | extracted |
 <!-- end of results -->
+
+## Layout
+
+Only the pole pair is drawn so far. Each of the three ladder nodes is one pole pair, so the filter holds three.
+
+![Drawn pole pair](pole_pair_layout.png)
+
+The plot is made by doc/layout_plot.py from build/gds/pole_pair.gds (`make layout-plot` on commit 245c613). The I and Q trim arrays are one 8 x 8 grid of 10.8 um cap_cmim units inside a ring of dummies tied to vss. Each column carries one top-plate net (I p, Q p, Q n, I n, I n, Q n, Q p, I p from left to right), so every net has two columns mirrored about the centre, and the bit units sit in mirrored rows. The four fixed capacitors lie in a row below the grid in the order I, Q, Q, I, then the 16 switches with I's on the left and Q's mirrored on the right. The two cross-coupling cells sit below the arrays as mirror images, with their input, diode and cancelling pairs each in one row in the order A A B B B B A A. The cancelling PMOS of each cell have their own n-well on vq.
+
+| Figure (pole_pair sign-off run of 245c613) | Value |
+|---|---|
+| Drawn area of one pole pair | 34,753 um2 (about 129 x 270 um) |
+| Extracted wiring capacitance, all nets | 1,654 fF |
+| Wiring on each node port (ip, in, qp, qn) | 66 to 68 fF |
+| Wiring on each top-plate net (pc, nc of I and Q) | 101 to 109 fF |
+| Wiring on the bit nets, bits 0 to 3 | 52, 66 to 67, 86 to 89 and 113 to 118 fF |
+| DRC (kit's KLayout deck) and LVS | zero errors, matched |
+
+The drawn wiring costs trim range. With the bit nets' wiring added to the schematic array (trim_span_drawn), the span is -18.3 to +18.3% at tt instead of plus or minus 20%, and the largest step is 1.42 LSB. These rows are listed as pending until the bit lines are shortened.
 
 ## Plots
 
