@@ -442,6 +442,6 @@ trim_span_drawn carries the drawn wiring; its rows are on signoff/pending.
 
 The wiring on the I and Q top-plate nets differs by 9.5 fF in all (206 fF for
 I against 216 fF for Q, pole pair's extraction), about 0.3% of a node's
-capacitance. It comes from the order of the top-plate buses and is not
-cancelled by the common centroid, because it is wiring and not a gradient.
-The image rejection above already includes it.
+capacitance. Its source in the routing was not traced, and the common
+centroid cannot cancel it, because it is wiring and not a gradient. The image
+rejection above already includes it.
