@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
 BLOCK_BENCHES := gm_cell cell_cap well_sweep trim_span reg_loop ldo_dropout ldo_clamp ldo_margin tune_loop tune_margin tune_start clamp q_start vq_range
 
-.PHONY: setup results blocks test signoff plots readme crossings layout layout-plot
+.PHONY: setup results blocks test signoff plots readme crossings layout layout-plot bit-wiring bit-wiring-check
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -32,6 +32,18 @@ layout: build/gds/pole_pair.gds
 
 build/gds/pole_pair.gds: layout/pole_pair.py layout/pdk.py layout/trim_array.py layout/cross_cells.py
 	$(KLAYOUT_PYTHON) layout/pole_pair.py $@
+
+# the bit nets' drawn wiring that trim_span adds to the schematic array,
+# regenerated from the extraction; bit-wiring-check fails when the committed
+# benches/bit_wiring.inc no longer matches the drawn array
+bit-wiring: layout
+	signoff extract signoff/pole_pair.toml pole_pair
+	$(PYTHON) layout/bit_wiring.py build/extracted/pole_pair.spice benches/bit_wiring.inc
+
+bit-wiring-check: layout
+	signoff extract signoff/pole_pair.toml pole_pair
+	$(PYTHON) layout/bit_wiring.py build/extracted/pole_pair.spice build/bit_wiring.inc
+	diff benches/bit_wiring.inc build/bit_wiring.inc
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) doc/layout_plot.py build/gds/pole_pair.gds doc/pole_pair_layout.png

@@ -1,56 +1,60 @@
-* trim_span: one node's trim capacitor at all 16 codes, schematic array without wiring
+* trim_span: one node's trim capacitor at all 16 codes, schematic array with
+* the drawn wiring of its bit nets (bit_wiring.inc, from the pole pair's
+* extraction), since trim_cap itself holds none and an off unit keeps its
+* series share of that wiring
+.include bit_wiring.inc
 
 vhigh high 0 {dvdd}
 
 * one capacitor a code, each driven differentially around the node's common mode
 vp0 p0 0 dc 0.45 ac 0.5
 vn0 n0 0 dc 0.45 ac 0.5 180
-x0 p0 n0 0 0 0 0 0 trim_cap
+x0 p0 n0 0 0 0 0 0 trim_wired
 vp1 p1 0 dc 0.45 ac 0.5
 vn1 n1 0 dc 0.45 ac 0.5 180
-x1 p1 n1 high 0 0 0 0 trim_cap
+x1 p1 n1 high 0 0 0 0 trim_wired
 vp2 p2 0 dc 0.45 ac 0.5
 vn2 n2 0 dc 0.45 ac 0.5 180
-x2 p2 n2 0 high 0 0 0 trim_cap
+x2 p2 n2 0 high 0 0 0 trim_wired
 vp3 p3 0 dc 0.45 ac 0.5
 vn3 n3 0 dc 0.45 ac 0.5 180
-x3 p3 n3 high high 0 0 0 trim_cap
+x3 p3 n3 high high 0 0 0 trim_wired
 vp4 p4 0 dc 0.45 ac 0.5
 vn4 n4 0 dc 0.45 ac 0.5 180
-x4 p4 n4 0 0 high 0 0 trim_cap
+x4 p4 n4 0 0 high 0 0 trim_wired
 vp5 p5 0 dc 0.45 ac 0.5
 vn5 n5 0 dc 0.45 ac 0.5 180
-x5 p5 n5 high 0 high 0 0 trim_cap
+x5 p5 n5 high 0 high 0 0 trim_wired
 vp6 p6 0 dc 0.45 ac 0.5
 vn6 n6 0 dc 0.45 ac 0.5 180
-x6 p6 n6 0 high high 0 0 trim_cap
+x6 p6 n6 0 high high 0 0 trim_wired
 vp7 p7 0 dc 0.45 ac 0.5
 vn7 n7 0 dc 0.45 ac 0.5 180
-x7 p7 n7 high high high 0 0 trim_cap
+x7 p7 n7 high high high 0 0 trim_wired
 vp8 p8 0 dc 0.45 ac 0.5
 vn8 n8 0 dc 0.45 ac 0.5 180
-x8 p8 n8 0 0 0 high 0 trim_cap
+x8 p8 n8 0 0 0 high 0 trim_wired
 vp9 p9 0 dc 0.45 ac 0.5
 vn9 n9 0 dc 0.45 ac 0.5 180
-x9 p9 n9 high 0 0 high 0 trim_cap
+x9 p9 n9 high 0 0 high 0 trim_wired
 vp10 p10 0 dc 0.45 ac 0.5
 vn10 n10 0 dc 0.45 ac 0.5 180
-x10 p10 n10 0 high 0 high 0 trim_cap
+x10 p10 n10 0 high 0 high 0 trim_wired
 vp11 p11 0 dc 0.45 ac 0.5
 vn11 n11 0 dc 0.45 ac 0.5 180
-x11 p11 n11 high high 0 high 0 trim_cap
+x11 p11 n11 high high 0 high 0 trim_wired
 vp12 p12 0 dc 0.45 ac 0.5
 vn12 n12 0 dc 0.45 ac 0.5 180
-x12 p12 n12 0 0 high high 0 trim_cap
+x12 p12 n12 0 0 high high 0 trim_wired
 vp13 p13 0 dc 0.45 ac 0.5
 vn13 n13 0 dc 0.45 ac 0.5 180
-x13 p13 n13 high 0 high high 0 trim_cap
+x13 p13 n13 high 0 high high 0 trim_wired
 vp14 p14 0 dc 0.45 ac 0.5
 vn14 n14 0 dc 0.45 ac 0.5 180
-x14 p14 n14 0 high high high 0 trim_cap
+x14 p14 n14 0 high high high 0 trim_wired
 vp15 p15 0 dc 0.45 ac 0.5
 vn15 n15 0 dc 0.45 ac 0.5 180
-x15 p15 n15 high high high high 0 trim_cap
+x15 p15 n15 high high high high 0 trim_wired
 
 .control
 ac lin 1 20meg 20meg
@@ -110,6 +114,11 @@ let step_min = min(step_min, c15 - c14)
 let step_max = max(step_max, c15 - c14)
 let step_min_lsb = step_min/lsb
 let step_max_lsb = step_max/lsb
-print low_pct high_pct step_min_lsb step_max_lsb
+* each bit's step a unit, in LSB: how far the bits' wiring leaves them apart
+let unit0_lsb = (c1 - c0)/lsb
+let unit1_lsb = (c2 - c0)/(2*lsb)
+let unit2_lsb = (c4 - c0)/(4*lsb)
+let unit3_lsb = (c8 - c0)/(8*lsb)
+print low_pct high_pct step_min_lsb step_max_lsb unit0_lsb unit1_lsb unit2_lsb unit3_lsb
 .endc
 .end

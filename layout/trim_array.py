@@ -8,22 +8,31 @@ import pdk  # noqa: E402
 # unit grid
 PITCH = 13.0
 UNIT = 10.8
-FIXED = 11.4
+# each bit's unit side, so that every bit's unit steps the node by one LSB
+# once its share of the bit net's wiring is taken off (trim_span, bit_wiring.inc);
+# bit 0 and 1 carry the most wiring a unit, bit 3 the least
+UNIT_OF_BIT = {0: 11.14, 1: 11.125, 2: 11.055, 3: 10.975}
+DUMMY = 11.0
+FIXED = 11.66
 COLUMN_NETS = ["ip", "qp", "qn", "in", "in", "qn", "qp", "ip"]
-ROW_BITS = [3, 2, 3, 1, 3, 2, 3]
-TRACK_OFFSET = {3: -4.5, 2: -1.5, 1: 1.5, 0: 4.5}
-B0_COLUMNS = {7: "ip", 4: "in", 6: "qp", 5: "qn"}
+# rows 1 to 7 of every column; row 0 holds bit 0 in the columns that have it and a
+# dummy in the others. Each bit's track runs from its switch to its highest unit
+# (bit 3's on through the top dummy row), and the rows and switch rows are chosen
+# so that the track length a unit is about the same for every bit: the wiring
+# that an off unit keeps then takes the same share of every bit.
+ROW_BITS = [1, 2, 3, 2, 3, 3, 3]
+TRACK_OFFSET = {3: -4.5, 2: -2.5, 1: 2.0, 0: 4.5}
+TRACK_TOP_ROW = {3: 8}
+B0_COLUMNS = [4, 5, 6, 7]
 NODES = ["ip", "in", "qn", "qp"]
 
 # heights of the horizontal bands, bottom up
 Y_RPPD = 3.0
-Y_VSS = 8.0
-Y_T = [9.2, 10.4, 11.6, 12.8]
 BUS_HEIGHT = 0.6
-Y_SWITCH = 16.0
 Y_FIXED = 25.0
-Y_LINE = 42.0
-LINE_PITCH = 1.3
+# each column's own switches in two rows under it, so that a bit net never leaves
+# its column: (device y, vss line y, t line y of each bit in the row)
+SWITCH_ROWS = [(55.4, 50.8, {0: 52.0, 3: 53.2}), (66.4, 61.8, {1: 63.0, 2: 64.2})]
 Y_TOP_BUS = 43.0
 TOP_BUS_PITCH = 7.1
 TOP_BUS_HEIGHT = 2.0
@@ -37,7 +46,8 @@ X0 = 64.5
 EXIT_X = {"in": -2.5, "qn": 2.5, "ip": -10.5, "qp": 10.5}
 RPPD_X = {"in": -3.7, "qn": 3.7, "ip": -10.8, "qp": 10.8}
 TOP_BUS_ORDER = ["ip", "qp", "qn", "in"]
-SWITCH_ORDER = ["n0", "p0", "n1", "p1", "n2", "p2", "n3", "p3"]
+# port stubs of vss, t0, t1, t2 and t3 on each side, outside the switch rows
+STUB_X = [53.0, 54.5, 56.0, 57.5, 59.0]
 
 
 class Pen:
@@ -71,17 +81,13 @@ def row_y(j):
     return Y_ARRAY + (j + 1) * PITCH
 
 
-def line_y(net, bit):
-    index = [3, 2, 1, 0].index(bit) * 4 + ["ip", "qp", "in", "qn"].index(net)
-    return Y_LINE + (index + 0.5) * LINE_PITCH
-
-
 def top_bus_y(net):
     return Y_TOP_BUS + 2 * TOP_SHIELD + TOP_BUS_PITCH * TOP_BUS_ORDER.index(net)
 
 
-def draw_unit(pen, i, j):
-    pen.pcell("cmim", column_x(i) - UNIT / 2, row_y(j), w=f"{UNIT}u", l=f"{UNIT}u")
+def draw_unit(pen, i, j, size=DUMMY):
+    """one cap_cmim, centred in its grid cell"""
+    pen.pcell("cmim", column_x(i) - size / 2, row_y(j) + (UNIT - size) / 2, w=f"{size}u", l=f"{size}u")
 
 
 def bridge(pen, x1, y1, x2, y2, horizontal):
@@ -98,6 +104,20 @@ def bridge(pen, x1, y1, x2, y2, horizontal):
     pen.via("Metal5", "TopMetal1", gx - 0.63, gy - 0.63, gx + 0.63, gy + 0.63)
 
 
+def switch_row(bit):
+    """(device y, vss line y, t line y) of the switch row that holds the bit"""
+    for y, vy, lines in SWITCH_ROWS:
+        if bit in lines:
+            return y, vy, lines[bit]
+    raise ValueError(bit)
+
+
+def column_rows(i):
+    """(row, bit) of the active units of column i"""
+    rows = [(0, 0)] if i in B0_COLUMNS else []
+    return rows + [(j + 1, bit) for j, bit in enumerate(ROW_BITS)]
+
+
 def draw_array(pen):
     # dummy ring and spares, one vss net
     ring = [(i, j) for i in range(-1, 9) for j in range(-1, 9) if i in (-1, 8) or j in (-1, 8)]
@@ -110,22 +130,24 @@ def draw_array(pen):
     for i in (-1, 8):
         for j in range(-1, 8):
             bridge(pen, *centre(i, j), *centre(i, j + 1), False)
-    for i in range(4):
-        draw_unit(pen, i, 7)
-        bridge(pen, *centre(i, 7), *centre(i, 8), False)
+    for i in range(8):
+        if i not in B0_COLUMNS:
+            draw_unit(pen, i, 0)
+            bridge(pen, *centre(i, -1), *centre(i, 0), False)
 
     # active units, one top-plate net a column
     for i, net in enumerate(COLUMN_NETS):
         cx = column_x(i)
-        bits = list(ROW_BITS) + ([0] if i in B0_COLUMNS else [])
-        for j, bit in enumerate(bits):
-            draw_unit(pen, i, j)
+        rows = column_rows(i)
+        for j, bit in rows:
+            draw_unit(pen, i, j, UNIT_OF_BIT[bit])
             tx = cx + TRACK_OFFSET[bit]
             pen.via("Metal4", "Metal5", tx - 0.3, row_y(j) + 1.0, tx + 0.3, row_y(j) + 9.8)
-        for j in range(len(bits) - 1):
+        first, last = rows[0][0], rows[-1][0]
+        for j in range(first, last):
             pen.box("TopMetal1", cx - 1.5, row_y(j) + 10.0, cx + 1.5, row_y(j + 1) + 0.8)
-        for j in range(6):
-            gy = row_y(j) + 10.44 + (PITCH - UNIT + 0.72) / 2
+        for j in range(1, 7):
+            gy = row_y(j) + (UNIT + PITCH) / 2
             pen.via("TopMetal1", "TopMetal2", cx - 1.0, gy - 1.0, cx + 1.0, gy + 1.0)
 
         # top plates down to their bus
@@ -133,39 +155,35 @@ def draw_array(pen):
         pen.box("TopMetal2", cx - 1.0, by, cx + 1.0, row_y(7) + UNIT)
         pen.via("TopMetal1", "TopMetal2", cx - 1.0, by, cx + 1.0, by + TOP_BUS_HEIGHT)
 
-        # bottom plates down to the channel, one Metal4 track a bit
-        for bit in sorted(set(bits)):
-            top = max(j for j, b in enumerate(bits) if b == bit)
+        # bottom plates down to the column's own switches, one Metal4 track a bit
+        for bit in sorted({b for _, b in rows}):
+            top = TRACK_TOP_ROW.get(bit, max(j for j, b in rows if b == bit))
             tx = cx + TRACK_OFFSET[bit]
-            owner = B0_COLUMNS.get(i, net) if bit == 0 else net
-            ly = line_y(owner, bit)
-            pen.box("Metal4", tx - 0.3, ly - 0.15, tx + 0.3, row_y(top) + 9.8)
-            pen.via("Metal3", "Metal4", tx - 0.3, ly - 0.15, tx + 0.3, ly + 0.15)
+            y = switch_row(bit)[0]
+            pen.box("Metal4", tx - 0.3, y + 4.5, tx + 0.3, row_y(top) + 9.8)
+            units = 1 if bit == 0 else 2 ** (bit - 1)
+            draw_switch(pen, tx, units, bit)
 
-    # vss from the ring's lower corners down to the vss bus
+    # vss from the ring's lower corners down to the switch rows' vss lines
+    low = SWITCH_ROWS[0][1]
     for i in (-1, 8):
         cx = column_x(i)
         pen.via("Metal4", "Metal5", cx - 0.5, row_y(-1) + 1.0, cx + 0.5, row_y(-1) + 4.0)
-        pen.box("Metal4", cx - 0.5, Y_VSS, cx + 0.5, row_y(-1) + 4.0)
-        pen.via("Metal3", "Metal4", cx - 0.5, Y_VSS, cx + 0.5, Y_VSS + BUS_HEIGHT)
+        pen.box("Metal4", cx - 0.5, low, cx + 0.5, row_y(-1) + 4.0)
+        for _, vy, _ in SWITCH_ROWS:
+            pen.via("Metal3", "Metal4", cx - 0.5, vy, cx + 0.5, vy + BUS_HEIGHT)
 
 
 def draw_buses(pen):
-    """Bit lines and top-plate buses, each between two vss shields.
+    """The switch rows' vss and t lines, and the top-plate buses between vss shields.
 
-    The shields are needed because a bit net that is switched off follows its top plate,
-    so any coupling between I and Q wiring, bit nets included, couples the I and Q nodes.
+    The top-plate buses are shielded because any coupling between I and Q wiring
+    couples the I and Q nodes; the bit nets now stay inside their own columns.
     """
-    for net in ["ip", "qp", "in", "qn"]:
-        for bit in range(4):
-            ly = line_y(net, bit)
-            pen.box("Metal3", column_x(0) - 5.0, ly - 0.15, column_x(7) + 5.0, ly + 0.15)
-    reach = column_x(8)
-    for k in range(17):
-        sy = Y_LINE + k * LINE_PITCH
-        pen.box("Metal3", -reach - 0.5, sy - 0.1, reach + 0.5, sy + 0.1)
-        for x in (-reach, reach):
-            pen.via("Metal3", "Metal4", x - 0.5, sy - 0.15, x + 0.5, sy + 0.15)
+    reach = STUB_X[-1] + 0.5
+    for _, vy, lines in SWITCH_ROWS:
+        for ly in [vy] + list(lines.values()):
+            pen.box("Metal3", -reach, ly, reach, ly + BUS_HEIGHT)
 
     for net in TOP_BUS_ORDER:
         by = top_bus_y(net)
@@ -204,28 +222,29 @@ def draw_fixed(pen):
         spur(pen, sign * tab_x, cy, bottom_net)
 
 
-def draw_switch(pen, xo, flip, ng, net, bit):
-    """One bit switch with its ptap; local x runs outward from the gate contact side."""
-    s = -1 if flip else 1
-    width = 0.3 + 0.51 * ng
-    y = Y_SWITCH
-
-    def box(layer, a, y1, b, y2):
-        pen.box(layer, xo + s * a, y1, xo + s * b, y2)
-
-    def via(bottom, top, a, y1, b, y2):
-        pen.via(bottom, top, xo + s * a, y1, xo + s * b, y2)
-
+def draw_switch(pen, tx, ng, bit):
+    """One bit switch of ng 5 um fingers with its ptap, drain under the bit's track at tx."""
+    y, vy, ty = switch_row(bit)
     stripe = lambda k: 0.15 + 0.51 * k
     gate = lambda k: 0.34 + 0.51 * k
-    pen.pcell("nmos", xo, y, flip, w=f"{5 * ng}u", l="0.13u", ng=str(ng))
-    pen.pcell("ptap1", xo + s * (width + 0.5), y, flip)
+    last = ng if ng % 2 else ng - 1
+    xo = tx - (stripe(1) + stripe(last)) / 2
+    width = 0.3 + 0.51 * ng
+
+    def box(layer, a, y1, b, y2):
+        pen.box(layer, xo + a, y1, xo + b, y2)
+
+    def via(bottom, top, a, y1, b, y2):
+        pen.via(bottom, top, xo + a, y1, xo + b, y2)
+
+    pen.pcell("nmos", xo, y, False, w=f"{5 * ng}u", l="0.13u", ng=str(ng))
+    pen.pcell("ptap1", xo + width + 0.5, y, False)
 
     # gate bar below the fingers
     for k in range(ng):
         box("GatPoly", gate(k), y - 0.85, gate(k) + 0.13, y - 0.18)
     box("GatPoly", -1.0, y - 0.85, gate(ng - 1) + 0.13, y - 0.45)
-    pen.contacts(xo + s * -1.0, y - 0.85, xo + s * (gate(ng - 1) + 0.13), y - 0.45)
+    pen.contacts(xo - 1.0, y - 0.85, xo + gate(ng - 1) + 0.13, y - 0.45)
     via("Metal1", "Metal2", -0.95, y - 0.85, -0.55, y - 0.45)
 
     # sources to the ptap, drains joined on top
@@ -235,37 +254,18 @@ def draw_switch(pen, xo, flip, ng, net, bit):
         via("Metal1", "Metal2", stripe(k) - 0.2, y + 4.5, stripe(k) + 0.2, y + 4.9)
     via("Metal1", "Metal2", width + 0.69, y + 0.1, width + 1.09, y + 0.5)
     box("Metal2", stripe(0) - 0.2, y + 0.1, width + 1.09, y + 0.5)
-    last = ng if ng % 2 else ng - 1
     box("Metal2", stripe(1) - 0.2, y + 4.5, stripe(last) + 0.2, y + 4.9)
 
-    # drain up to its line, gate and source down to their buses
-    ly = line_y(net, bit)
-    box("Metal2", stripe(1) - 0.2, y + 4.5, stripe(1) + 0.2, ly + 0.15)
-    via("Metal2", "Metal3", stripe(1) - 0.2, ly - 0.15, stripe(1) + 0.2, ly + 0.15)
-    ty = Y_T[bit]
+    # drain straight up to the bit's track, gate and source down to their lines
+    pen.via("Metal2", "Metal4", tx - 0.2, y + 4.5, tx + 0.2, y + 4.9)
     box("Metal2", -0.95, ty, -0.55, y - 0.45)
     via("Metal2", "Metal3", -0.95, ty + 0.1, -0.55, ty + 0.5)
-    box("Metal2", stripe(0) - 0.2, Y_VSS, stripe(0) + 0.2, y + 0.5)
-    via("Metal2", "Metal3", stripe(0) - 0.2, Y_VSS + 0.1, stripe(0) + 0.2, Y_VSS + 0.5)
-    return width
+    box("Metal2", stripe(0) - 0.2, vy, stripe(0) + 0.2, y + 0.5)
+    via("Metal2", "Metal3", stripe(0) - 0.2, vy + 0.1, stripe(0) + 0.2, vy + 0.5)
 
 
-def draw_switches(pen):
-    """I's switches on the left, Q's mirrored on the right; returns the row's half width"""
-    cursor = 1.5
-    for name in SWITCH_ORDER:
-        side, bit = name[0], int(name[1])
-        ng = 2 ** bit
-        width = 0.3 + 0.51 * ng
-        xo = cursor + width + 1.35
-        draw_switch(pen, xo, True, ng, "q" + side, bit)
-        draw_switch(pen, -xo, False, ng, "i" + side, bit)
-        cursor = xo + 1.1 + 0.8
-    return cursor
-
-
-def draw_ports(pen, half_width):
-    """Series resistors, node exits and the control and vss stubs at the bottom edge"""
+def draw_ports(pen):
+    """Series resistors, node exits, and the control and vss stubs at the bottom edge"""
     ports = {}
     for node in NODES:
         xr, xe = RPPD_X[node], EXIT_X[node]
@@ -277,15 +277,17 @@ def draw_ports(pen, half_width):
         spur(pen, xe, 5.5, node)
         ports[node] = [("Metal2", xr - 1.0 + X0, 0.0, xr + 1.0 + X0, 1.5)]
 
-    # vss and t buses, with a stub to the bottom edge at each end
-    reach = column_x(8) + 0.5
-    for k, (name, by) in enumerate([("vss", Y_VSS)] + [(f"t{b}", Y_T[b]) for b in range(4)]):
-        pen.box("Metal3", -reach, by, reach, by + BUS_HEIGHT)
+    # vss and t stubs from the bottom edge up to their lines, one each side
+    lines = {"vss": SWITCH_ROWS[0][1]}
+    for _, _, t in SWITCH_ROWS:
+        lines.update({f"t{b}": ly for b, ly in t.items()})
+    for k, name in enumerate(["vss", "t0", "t1", "t2", "t3"]):
+        ly = lines[name]
         ports[name] = []
         for sign in (-1, 1):
-            x = sign * (half_width + 1.0 + 2.0 * k)
-            pen.box("Metal2", x - 0.5, 0.0, x + 0.5, by + BUS_HEIGHT)
-            pen.via("Metal2", "Metal3", x - 0.5, by + 0.1, x + 0.5, by + 0.5)
+            x = sign * STUB_X[k]
+            pen.box("Metal2", x - 0.5, 0.0, x + 0.5, ly + BUS_HEIGHT)
+            pen.via("Metal2", "Metal3", x - 0.5, ly + 0.1, x + 0.5, ly + 0.5)
             ports[name].append(("Metal2", x - 0.5 + X0, 0.0, x + 0.5 + X0, 1.5))
     return ports
 
@@ -296,8 +298,7 @@ def draw_trim_pair(L):
     draw_array(pen)
     draw_buses(pen)
     draw_fixed(pen)
-    half_width = draw_switches(pen)
-    ports = draw_ports(pen, half_width)
+    ports = draw_ports(pen)
     return cell, ports
 
 
