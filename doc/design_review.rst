@@ -385,63 +385,74 @@ Drawn pole pair
 The pole pair is drawn by ``layout/pole_pair.py`` and judged by
 ``signoff/pole_pair.toml`` (DRC, LVS, extraction and the pole row), and the
 filter benches of the sign-off run simulate its extracted netlist in all three
-ladder nodes. The table compares the last sign-off run before the layout
-(98ad6df, schematic with estimated wire loads of 10 fF a node and 2 to 16 fF a
-bit net) with the first on the extracted pole pair (245c613, ``bash .ci/run``
-on a clean clone). Between the two, the fixed part of the trim array went from
-13.52 to 11.4 um to give back the drawn wiring (doc/failures.rst), and the
-wire loads left the schematic.
+ladder nodes. The table compares three sign-off runs, each ``bash .ci/run`` on
+a clean clone: the last before the layout (98ad6df, schematic with estimated
+wire loads of 10 fF a node and 2 to 16 fF a bit net), the first on the
+extracted pole pair (245c613, bit lines across the array in a shielded
+channel, fixed part 11.4 um) and the present one (2e14857, each column's
+switches under it, each bit's unit sized for its own wiring, fixed part
+11.66 um). The attempts between them are in doc/failures.rst.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt, schematic / extracted
-     - ss_cold, schematic / extracted
-     - ff_hot, schematic / extracted
+     - tt: 98ad6df / 245c613 / 2e14857
+     - ss_cold: 98ad6df / 245c613 / 2e14857
+     - ff_hot: 98ad6df / 245c613 / 2e14857
    * - Image rejection at -20 MHz, worst of 10 draws (dB)
-     - 36.00 / 35.96
-     - 35.64 / 35.71
-     - 36.32 / 36.20
+     - 36.00 / 35.96 / 36.13
+     - 35.64 / 35.71 / 35.87
+     - 36.32 / 36.20 / 36.14
    * - Band edge, worst of 10 draws (dB)
-     - 25.54 / 25.46
-     - 25.38 / 25.43
-     - 25.66 / 25.70
+     - 25.54 / 25.46 / 25.70
+     - 25.38 / 25.43 / 25.58
+     - 25.66 / 25.70 / 25.59
    * - Centre frequency after trim (MHz)
-     - 19.82 / 19.90
-     - 19.77 / 20.01
-     - 20.01 / 20.10
+     - 19.82 / 19.90 / 19.90
+     - 19.77 / 20.01 / 19.86
+     - 20.01 / 20.10 / 19.97
    * - Centre frequency at code 8 (MHz)
-     - 19.82 / 19.90
-     - 18.64 / 18.80
-     - 21.06 / 21.05
+     - 19.82 / 19.90 / 19.90
+     - 18.64 / 18.80 / 18.78
+     - 21.06 / 21.05 / 21.06
    * - Gain ripple, nominal (dB)
-     - 1.20 / 1.10
-     - 1.28 / 1.03
-     - 1.30 / 1.33
+     - 1.20 / 1.10 / 1.11
+     - 1.28 / 1.03 / 1.18
+     - 1.30 / 1.33 / 1.27
    * - Gain ripple, worst of 10 draws (dB)
-     - 1.27 / 1.27
-     - 1.34 / 1.11
-     - 1.41 / 1.35
+     - 1.27 / 1.27 / 1.23
+     - 1.34 / 1.11 / 1.30
+     - 1.41 / 1.35 / 1.44
    * - Trim codes over 10 draws
-     - 7 to 9 / 6 to 9
-     - 5 to 7 / 4 to 7
-     - 9 to 11 / 9 to 11
+     - 7 to 9 / 6 to 9 / 6 to 9
+     - 5 to 7 / 4 to 7 / 4 to 7
+     - 9 to 11 / 9 to 11 / 8 to 11
+   * - Trim steps (trim_span, LSB)
+     - 1.00 to 1.03 / 0.78 to 1.42 / 1.00 to 1.00
+     - 1.10 to 1.13 / 0.86 to 1.56 / 1.10 to 1.10
+     - 0.90 to 0.93 / 0.70 to 1.27 / 0.90 to 0.90
 
-Image rejection and the band edge move by 0.12 dB at most, within the spread
-of the draws, and IM3 and noise by less than 0.2 dB and 1 uV. The centre
-frequency at code 8 is within 0.16 MHz of the schematic's, which the resized
-fixed part was meant to do. The trimmed centre frequency and the ripple moved
-more, because the drawn bit-net wiring makes the trim steps uneven (0.78 to
-1.42 LSB at tt in trim_span_drawn), so the nearest code lands in another place
-on the response. This is the cost of the layout that is still open: the bit
-lines in the channel run the full array width between vss shields, about
-33 fF each whatever the bit's weight. The trim_span bench stays on the
-schematic array without wiring, as the block's own figure, and
-trim_span_drawn carries the drawn wiring; its rows are on signoff/pending.
+The trim steps under 245c613 are those of the schematic array with that
+drawing's bit-net wiring added (the bench trim_span_drawn, added in 8c839b5
+and run with signoff sim at each corner); at 98ad6df trim_span held the
+estimated loads, and at 2e14857 it holds the extracted wiring
+(benches/bit_wiring.inc).
 
-The wiring on the I and Q top-plate nets differs by 9.5 fF in all (206 fF for
-I against 216 fF for Q, pole pair's extraction), about 0.3% of a node's
-capacitance. Its source in the routing was not traced, and the common
-centroid cannot cancel it, because it is wiring and not a gradient. The image
-rejection above already includes it.
+Image rejection and the band edge move by 0.25 dB at most between the three
+runs, within the spread of the draws, and IM3 and noise by less than 0.2 dB
+and 1 uV (-48.2 / -47.2 / -38.8 dBc and 145.7 / 148.4 / 142.7 uV at 2e14857).
+The centre frequency at code 8 stays within 0.16 MHz of the schematic's, which
+the fixed part was sized for. In 245c613 the trimmed centre frequency and the
+ripple moved more, because the drawn bit-net wiring made the trim steps uneven,
+so the nearest code landed in another place on the response. With every bit's
+step within 0.2% of the others at 2e14857 the trimmed centre frequency is
+within 0.14 MHz of 20 MHz at every corner. The worst ripple over ten draws at
+ff_hot, 1.44 dB against a limit of 1.5 dB, is the largest of the three
+runs; which draw and code set it was not traced.
+
+The wiring on the I and Q top-plate nets differs by 8.3 fF in all (199 fF for
+I against 207 fF for Q, pole pair's extraction at 2e14857; 206 against 216 fF
+at 245c613), about 0.3% of a node's capacitance. Its source in the routing was
+not traced, and the common centroid cannot cancel it, because it is wiring and
+not a gradient. The image rejection above already includes it.

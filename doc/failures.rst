@@ -295,13 +295,38 @@ schematic had estimated 5 fF. The fixed part of the trim array went from
 13.52 to 11.4 um to give it back, and the extracted pole is now 36.35, 34.45
 and 38.3 MHz at tt, ss_cold and ff_hot.
 
-**Trim span and steps with the drawn bottom-plate wiring.** The extraction
-puts 53, 67, 88 and 117 fF on the bit nets of bits 0 to 3 (about 33 fF of it is
-the channel's bit line between its vss shields, the same for every bit), where
-trim_cap had estimated 2 to 16 fF. An off unit keeps its series share of that
-wiring, so bit 0 loses a quarter of its step and bit 3 little. trim_span_drawn
-(trim_span with these loads) gives -18.3 to +18.3% at tt and steps of 0.78 to
-1.42 LSB, against -20.4 to +20.4% and 1.01 to 1.04 LSB without them. The
-filter benches see this on the extracted pole pair through their trim search.
-Not yet mended: the bit lines have to be shortened (each only across its own
-two columns, the switches under them) or the bank resized for the wiring.
+**Trim span and steps with the drawn bottom-plate wiring.** Three attempts.
+
+*First drawing (245c613).* The extraction put 53, 67, 88 and 117 fF on the bit
+nets of bits 0 to 3 (about 33 fF of it the channel's bit line between its vss
+shields, the same for every bit), where trim_cap had estimated 2 to 16 fF. An
+off unit keeps its series share of that wiring, so bit 0 lost a quarter of its
+step and bit 3 little. With these loads on the schematic array (then the bench
+trim_span_drawn) the span was -18.3 to +18.3% at tt and the steps 0.78 to 1.42
+LSB (tt), 0.86 to 1.56 (ss_cold) and 0.70 to 1.27 (ff_hot), against -20.4 to
++20.4% and 1.01 to 1.04 LSB without them.
+
+*Second: switches under their columns.* Each column got its own switch for each
+of its bits, in two rows just under the array, so that a bit net no longer
+leaves its column and the 101 um channel is gone (trim_cap splits each bit net
+into its two columns to match). The bit nets fell to 15, 14, 31 and 40 fF a
+column net, 14.7, 14.4, 15.4 and 10.0 fF a unit: the span reached -19.1 to
++19.1% and the steps 0.94 to 1.17 LSB at tt, and 1.03 to 1.28 LSB at ss_cold
+(trim_span with these loads, signoff sim at each corner). The 7 to 8 step was
+still long, because bit 3's four units share one track and so carry the least
+wiring a unit, and every unit step was short of one LSB.
+
+*Third: every bit's unit sized for its own wiring (2e14857).* The rows were
+reordered so that the single-unit bits sit nearest their switches and bit 3's
+track runs on under the top dummy row, which brought the wiring a unit to 13.8,
+13.4, 12.3 and 9.8 fF; bit 3 still carried the least, since its track cannot
+grow four times as long as bit 0's inside the array. Each bit's unit side now
+gives back its own share (wiring 15.2, 14.6, 13.2 and 10.3 fF a unit with the
+larger plates): 11.14, 11.125, 11.055 and 10.975 um. The fixed part grew from 11.4 to
+11.66 um so that the extracted pole stays at 36.35 MHz at tt. trim_span, which
+now adds the bit nets' extracted wiring itself (benches/bit_wiring.inc, written
+by layout/bit_wiring.py and compared in CI), gives -19.99 to +19.98% at tt and
+steps of 0.998 to 1.000, 1.097 to 1.100 and 0.897 to 0.902 LSB at tt, ss_cold
+and ff_hot (signoff sim trim_span at each corner on 2e14857). The separate
+trim_span_drawn rows were folded into the trim_span rows, whose limits they
+shared.

@@ -40,6 +40,8 @@ for values_csv in values_csvs:
             netlist = NETLISTS.get(record["netlist"], record["netlist"])
             if rows[record["row"]]["figure"].split(".")[0] in FILTER_BENCHES:
                 netlist = "extracted pole pair, schematic elsewhere"
+            elif rows[record["row"]]["figure"].split(".")[0] == "trim_span":
+                netlist = "schematic array with its extracted bit-net wiring"
             views[record["row"]].add(netlist)
 
 

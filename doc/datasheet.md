@@ -36,22 +36,22 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit 245c613 (`bash .ci/run` on a clean clone).
+Sign-off run of commit 2e14857 (`bash .ci/run` on a clean clone).
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| image_rejection | at least 30 | dB | 35.96 | 35.71 | 36.2 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| centre_frequency | 19.2 to 20.8 | MHz | 19.9 | 20.01 | 20.1 | f0 | extracted pole pair, schematic elsewhere |
-| gain_ripple | at most 1.5 | dB | 1.102 | 1.026 | 1.327 | ripple | extracted pole pair, schematic elsewhere |
-| im3 | at most -35 | dBc | -48.24 | -47.31 | -38.94 | im3 | extracted pole pair, schematic elsewhere |
-| output_noise | at most 300 | uV | 145.5 | 148.2 | 142.9 | noise | extracted pole pair, schematic elsewhere |
+| image_rejection | at least 30 | dB | 36.12 | 35.87 | 36.13 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency | 19.2 to 20.8 | MHz | 19.89 | 19.86 | 19.97 | f0 | extracted pole pair, schematic elsewhere |
+| gain_ripple | at most 1.5 | dB | 1.112 | 1.176 | 1.272 | ripple | extracted pole pair, schematic elsewhere |
+| im3 | at most -35 | dBc | -48.23 | -47.22 | -38.82 | im3 | extracted pole pair, schematic elsewhere |
+| output_noise | at most 300 | uV | 145.7 | 148.4 | 142.7 | noise | extracted pole pair, schematic elsewhere |
 | supply_current | at most 5 | mA | 3.154 |  |  | idd | extracted pole pair, schematic elsewhere |
-| image_rejection_stretch | stretch, at least 38 | dB | 35.96 | 35.71 | 36.2 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| centre_frequency_untrimmed | quoted | MHz | 19.9 | 18.8 | 21.05 | f0 | extracted pole pair, schematic elsewhere |
-| function_typical | at least 30 | dB | 36.48 |  |  | func | extracted pole pair, schematic elsewhere |
-| function | at least 30 | dB | 36.48 | 36.26 | 36.46 | func | extracted pole pair, schematic elsewhere |
+| image_rejection_stretch | stretch, at least 38 | dB | 36.12 | 35.87 | 36.13 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency_untrimmed | quoted | MHz | 19.89 | 18.78 | 21.06 | f0 | extracted pole pair, schematic elsewhere |
+| function_typical | at least 30 | dB | 36.49 |  |  | func | extracted pole pair, schematic elsewhere |
+| function | at least 30 | dB | 36.49 | 36.35 | 36.53 | func | extracted pole pair, schematic elsewhere |
 | startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | extracted pole pair, schematic elsewhere |
-| regulator_stability | at least 45 | deg | 95.24 | 74.47 | 93.84 | reg_loop | schematic |
+| regulator_stability | at least 45 | deg | 95.24 | 74.46 | 93.84 | reg_loop | schematic |
 | tuning_stability | at least 45 | deg | 94.06 | 95.85 | 91.84 | tune_loop | schematic |
 | unit_output_conductance | 0 to 0.5 | % | 0.2036 | 0.1072 | 0.2668 | gm_cell | schematic |
 | unit_matching | at most 0.01 |  | 0.003963 |  |  | gm_match, sigma/mean of 200 draws | schematic |
@@ -61,15 +61,15 @@ Sign-off run of commit 245c613 (`bash .ci/run` on a clean clone).
 | well_sweep_zero_bias | quoted | % | -2.62 | -3.467 | -1.464 | well_sweep | schematic |
 | well_bias_peak | at most 1.55 | V | 1.432 | 1.498 | 1.363 | vq_range | schematic |
 | well_bias_peak_high_supply | at most 1.55 | V | 1.437 | 1.508 | 1.363 | vq_range | schematic |
-| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1578 | vq_range | schematic |
+| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1577 | vq_range | schematic |
 | well_bias_startup | at most 15 | us | 10.35 | 10.51 | 10.23 | q_start | schematic |
-| image_rejection_band_edge | at least 25 | dB | 25.46 | 25.43 | 25.7 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| gain_ripple_mismatch | at most 1.5 | dB | 1.268 | 1.111 | 1.345 | ripple, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| im3_mismatch | at most -35 | dBc |  |  | -38.78 | im3, worst of 3 draws | extracted pole pair, schematic elsewhere |
-| trim_span_low | at most -19.5 | % | -20.41 |  |  | trim_span | schematic |
-| trim_span_high | at least 19.5 | % | 20.4 |  |  | trim_span | schematic |
-| trim_step_min | at least 0.85 | LSB | 1.011 | 1.113 | 0.9087 | trim_span | schematic |
-| trim_step_max | at most 1.15 | LSB | 1.039 | 1.141 | 0.9356 | trim_span | schematic |
+| image_rejection_band_edge | at least 25 | dB | 25.7 | 25.58 | 25.59 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| gain_ripple_mismatch | at most 1.5 | dB | 1.226 | 1.298 | 1.443 | ripple, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| im3_mismatch | at most -35 | dBc |  |  | -38.58 | im3, worst of 3 draws | extracted pole pair, schematic elsewhere |
+| trim_span_low | at most -19.5 | % | -19.99 |  |  | trim_span | schematic array with its extracted bit-net wiring |
+| trim_span_high | at least 19.5 | % | 19.98 |  |  | trim_span | schematic array with its extracted bit-net wiring |
+| trim_step_min | at least 0.85 | LSB | 0.9981 | 1.097 | 0.8974 | trim_span | schematic array with its extracted bit-net wiring |
+| trim_step_max | at most 1.15 | LSB | 1 | 1.1 | 0.9018 | trim_span | schematic array with its extracted bit-net wiring |
 | regulator_dropout | at most 0.15 | V |  | 0.112 |  | ldo_dropout | schematic |
 | regulator_saturation_margin | at least 100 | mV | 217.6 | 140.9 | 141.3 | ldo_margin | schematic |
 | regulator_clamp | at most 1.55 | V | 1.441 | 1.5 | 1.377 | ldo_clamp | schematic |
@@ -81,9 +81,9 @@ Sign-off run of commit 245c613 (`bash .ci/run` on a clean clone).
 | tuning_g_error | -1 to 1 | % | 0.0627 | -0.0446 | 0.1741 | tune_start | schematic |
 | tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.7 | tune_loop | schematic |
 | tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.992 | tune_start | schematic |
-| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.85 to 20.32 | 19.93 to 20.29 | 19.81 to 20.2 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
-| trim_headroom | 1 to 14 |  | 6 to 9 | 4 to 7 | 9 to 11 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
-| pole_frequency | 32.5 to 40.5 | MHz | 36.35 | 34.45 | 38.3 | pole | extracted |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.78 to 20.13 | 19.75 to 20.2 | 19.77 to 20.26 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| trim_headroom | 1 to 14 |  | 6 to 9 | 4 to 7 | 8 to 11 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| pole_frequency | 32.5 to 40.5 | MHz | 36.35 | 34.4 | 38.35 | pole | extracted |
 <!-- end of results -->
 
 ## Layout
@@ -92,18 +92,18 @@ Only the pole pair is drawn so far. Each of the three ladder nodes is one pole p
 
 ![Drawn pole pair](pole_pair_layout.png)
 
-The plot is made by doc/layout_plot.py from build/gds/pole_pair.gds (`make layout-plot` on commit 245c613). The I and Q trim arrays are one 8 x 8 grid of 10.8 um cap_cmim units inside a ring of dummies tied to vss. Each column carries one top-plate net (I p, Q p, Q n, I n, I n, Q n, Q p, I p from left to right), so every net has two columns mirrored about the centre, and the bit units sit in mirrored rows. The four fixed capacitors lie in a row below the grid in the order I, Q, Q, I, then the 16 switches with I's on the left and Q's mirrored on the right. The two cross-coupling cells sit below the arrays as mirror images, with their input, diode and cancelling pairs each in one row in the order A A B B B B A A. The cancelling PMOS of each cell have their own n-well on vq.
+The plot is made by doc/layout_plot.py from build/gds/pole_pair.gds (`make layout-plot` on commit 2e14857). The I and Q trim arrays are one 8 x 8 grid of cap_cmim units inside a ring of dummies tied to vss. Each column carries one top-plate net (I p, Q p, Q n, I n, I n, Q n, Q p, I p from left to right), so every net has two columns mirrored about the centre, and every column holds the same bits in the same rows (bit 0 or a dummy at the bottom, then bit 1, and bits 2 and 3 above). Each column has its own bit switches in two rows just below the grid, so a bit net never leaves its column; each bit's units have their own side (11.14, 11.125, 11.055 and 10.975 um for bits 0 to 3), which gives back the wiring that the bit's net carries a unit. The four fixed capacitors lie in a row below the switches in the order I, Q, Q, I. The two cross-coupling cells sit below the arrays as mirror images, with their input, diode and cancelling pairs each in one row in the order A A B B B B A A. The cancelling PMOS of each cell have their own n-well on vq.
 
-| Figure (pole_pair sign-off run of 245c613) | Value |
+| Figure (pole_pair sign-off run of 2e14857) | Value |
 |---|---|
-| Drawn area of one pole pair | 34,753 um2 (about 129 x 270 um) |
-| Extracted wiring capacitance, all nets | 1,654 fF |
+| Drawn area of one pole pair | 34,819 um2 (about 129 x 270 um) |
+| Extracted wiring capacitance, all nets | 1,248 fF |
 | Wiring on each node port (ip, in, qp, qn) | 66 to 68 fF |
-| Wiring on each top-plate net (pc, nc of I and Q) | 101 to 109 fF |
-| Wiring on the bit nets, bits 0 to 3 | 52, 66 to 67, 86 to 89 and 113 to 118 fF |
+| Wiring on each top-plate net (pc, nc of I and Q) | 98 to 105 fF |
+| Wiring on a bit net a unit, bits 0 to 3 | 15.2, 14.6, 13.2 and 10.3 fF |
 | DRC (kit's KLayout deck) and LVS | zero errors, matched |
 
-The drawn wiring costs trim range. With the bit nets' wiring added to the schematic array (trim_span_drawn), the span is -18.3 to +18.3% at tt instead of plus or minus 20%, and the largest step is 1.42 LSB. These rows are listed as pending until the bit lines are shortened.
+The trim_span rows read the schematic array with each bit net's extracted wiring added (benches/bit_wiring.inc, written from the extraction by layout/bit_wiring.py and compared with it in CI), since trim_cap itself holds none.
 
 ## Plots
 
