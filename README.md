@@ -90,7 +90,7 @@ Two commands do everything on a fresh machine, from the project's root:
 | `make results` | installs what the benches need, runs the filter's benches at the typical corner and prints one line of figures for each |
 | `make test` | installs what the tests need and runs the tests of the measurement code |
 
-`make layout` draws the pole pair (build/gds/pole_pair.gds) from its KLayout script with the Python that has the klayout module (`$PYTHON_EXE`). `make signoff` draws it and runs both sign-off configurations: `signoff run signoff/pole_pair.toml` (DRC, LVS, extraction and the pole pair's own row) and `signoff run signoff/aureate_ladder.toml` (every row of the specification, with the filter benches on the extracted pole pair). `.ci/run` does the same after the tests, followed by the pending list and the wall time.
+`make layout` draws the pole pair (build/gds/pole_pair.gds) from its KLayout script with the Python that has the klayout module (`$PYTHON_EXE`). `make signoff` draws it and runs both sign-off configurations: `signoff run signoff/pole_pair.toml` (DRC, LVS, extraction and the pole pair's own row) and `signoff run signoff/aureate_ladder.toml` (every row of the specification, with the filter benches on the extracted pole pair). `make bit-wiring` extracts the drawn pole pair and rewrites benches/bit_wiring.inc, the bit nets' wiring that trim_span adds to the schematic array, and `make bit-wiring-check` fails if the committed file no longer matches the drawing. `.ci/run` runs the tests, draws the layout, runs that check and both sign-off configurations, and then prints the pending list and the wall time.
 
 The project needs the `signoff` command, which is installed on the project's machines, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification are missed or not built, they stand in `signoff/pending` with their reasons and the run ends `SIGNOFF OPEN`.
 
