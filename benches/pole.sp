@@ -18,7 +18,10 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* two copies, one driven at +f and one at -f by complex currents (Q 90 deg behind I for +f)
+* two copies, one driven at +f and one at -f by complex currents (Q 90 deg behind I for +f).
+* Ideal current sources and no ADC load: the row is the pole pair's own pole,
+* set by its cells and arrays alone, as it sits inside the ladder between other
+* cells' outputs; the mixer's 500 Ohm and the 2 pF loads are in the filter benches.
 xplus pip pin pqp pqn t0 t1 t2 t3 vreg vq 0 pole_pair
 iplip 0 pip dc 0 ac 0.5u
 iplin 0 pin dc 0 ac 0.5u 180
@@ -48,6 +51,13 @@ let at_peak = hplus ge peak
 let fx_mhz = mean(real(frequency)*at_peak)/mean(at_peak)/1e6
 let image = mean(hminus*at_peak)/mean(at_peak)
 let pole_image_db = 20*log10(peak/image)
+* a peak at either end of the sweep is no pole found
+let f_first = real(frequency[0])/1e6
+let f_last = real(frequency[length(frequency) - 1])/1e6
+if fx_mhz < f_first + 0.5 or fx_mhz > f_last - 0.5
+  echo "pole: no peak inside the sweep, largest response at $&fx_mhz MHz"
+  quit 1
+end
 print fx_mhz pole_image_db
 .endc
 .end

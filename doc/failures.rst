@@ -292,8 +292,10 @@ the other well. The wells are now 3.25 um apart.
 wiring (TopMetal2 buses over the array, the bottom-plate tracks and the
 cells' trunks) adds about 158 fF differential to each node pair, where the
 schematic had estimated 5 fF. The fixed part of the trim array went from
-13.52 to 11.4 um to give it back, and the extracted pole is now 36.35, 34.45
-and 38.3 MHz at tt, ss_cold and ff_hot.
+13.52 to 11.4 um to give it back, and the extracted pole became 36.35, 34.45
+and 38.3 MHz at tt, ss_cold and ff_hot. With the third trim attempt below the
+fixed part is 11.66 um and the pole 36.35, 34.4 and 38.35 MHz (CI run of
+2e14857).
 
 **Trim span and steps with the drawn bottom-plate wiring.** Three attempts.
 
@@ -322,11 +324,11 @@ track runs on under the top dummy row, which brought the wiring a unit to 13.8,
 13.4, 12.3 and 9.8 fF; bit 3 still carried the least, since its track cannot
 grow four times as long as bit 0's inside the array. Each bit's unit side now
 gives back its own share (wiring 15.2, 14.6, 13.2 and 10.3 fF a unit with the
-larger plates): 11.14, 11.125, 11.055 and 10.975 um. The fixed part grew from 11.4 to
-11.66 um so that the extracted pole stays at 36.35 MHz at tt. trim_span, which
+larger plates): 11.14, 11.125, 11.055 and 10.975 um. The fixed part grew from
+11.4 to 11.66 um so that the extracted pole stays at 36.35 MHz at tt. trim_span, which
 now adds the bit nets' extracted wiring itself (benches/bit_wiring.inc, written
 by layout/bit_wiring.py and compared in CI), gives -19.99 to +19.98% at tt and
 steps of 0.998 to 1.000, 1.097 to 1.100 and 0.897 to 0.902 LSB at tt, ss_cold
-and ff_hot (signoff sim trim_span at each corner on 2e14857). The separate
+and ff_hot (CI run of 2e14857). The separate
 trim_span_drawn rows were folded into the trim_span rows, whose limits they
 shared.

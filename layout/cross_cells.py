@@ -213,12 +213,4 @@ def draw_cross_pair(L):
 
 if __name__ == "__main__":
     L = Layout("cross_pair_frame")
-    cell, ports = draw_cross_pair(L)
-
-    # make the block itself the top cell so that its ports are labelled there
-    L.ly.delete_cell(L.top.cell_index())
-    L.top = cell
-    for net, rects in ports.items():
-        for metal, x1, y1, x2, y2 in rects:
-            L.port(metal, net, x1, y1, x2, y2)
-    L.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/cross_pair.gds")
+    L.write_block(*draw_cross_pair(L), sys.argv[1] if len(sys.argv) > 1 else "build/gds/cross_pair.gds")

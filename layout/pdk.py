@@ -110,6 +110,15 @@ class Layout:
         self.top.shapes(self.layer[metal]).insert(
             db.Text(name, db.Trans(nm((x1 + x2) / 2), nm((y1 + y2) / 2))))
 
+    def write_block(self, cell, ports, path):
+        """Write one drawn block alone: it becomes the top cell, labelled at its ports."""
+        self.ly.delete_cell(self.top.cell_index())
+        self.top = cell
+        for name, rects in ports.items():
+            for metal, x1, y1, x2, y2 in rects:
+                self.port(metal, name, x1, y1, x2, y2)
+        self.write(path)
+
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.ly.write(path)

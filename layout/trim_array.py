@@ -17,9 +17,10 @@ FIXED = 11.66
 COLUMN_NETS = ["ip", "qp", "qn", "in", "in", "qn", "qp", "ip"]
 # rows 1 to 7 of every column; row 0 holds bit 0 in the columns that have it and a
 # dummy in the others. Each bit's track runs from its switch to its highest unit
-# (bit 3's on through the top dummy row), and the rows and switch rows are chosen
-# so that the track length a unit is about the same for every bit: the wiring
-# that an off unit keeps then takes the same share of every bit.
+# (bit 3's on through the top dummy row). The rows and switch rows bring the
+# track length a unit as near alike as the array allows: the single-unit bits
+# sit nearest their switches, yet bit 3's four units still share less track
+# each, and UNIT_OF_BIT gives back what remains.
 ROW_BITS = [1, 2, 3, 2, 3, 3, 3]
 TRACK_OFFSET = {3: -4.5, 2: -2.5, 1: 2.0, 0: 4.5}
 TRACK_TOP_ROW = {3: 8}
@@ -304,12 +305,4 @@ def draw_trim_pair(L):
 
 if __name__ == "__main__":
     L = pdk.Layout("trim_pair_wrapper")
-    cell, ports = draw_trim_pair(L)
-
-    # the drawing becomes the top cell, labelled at its ports
-    L.ly.delete_cell(L.top.cell_index())
-    L.top = cell
-    for name, rects in ports.items():
-        for metal, x1, y1, x2, y2 in rects:
-            L.port(metal, name, x1, y1, x2, y2)
-    L.write(sys.argv[1] if len(sys.argv) > 1 else "build/gds/trim_pair.gds")
+    L.write_block(*draw_trim_pair(L), sys.argv[1] if len(sys.argv) > 1 else "build/gds/trim_pair.gds")
