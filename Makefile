@@ -6,7 +6,13 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
 BLOCK_BENCHES := gm_cell cell_cap well_sweep trim_span reg_loop ldo_dropout ldo_clamp ldo_margin tune_loop tune_margin tune_start clamp q_start vq_range
 
-.PHONY: setup results blocks test signoff plots readme crossings layout layout-plot bit-wiring bit-wiring-check
+.PHONY: setup results blocks test signoff plots readme crossings drift area layout layout-plot bit-wiring bit-wiring-check
+
+# One bench at the typical corner, its first line shown. The output is captured
+# rather than piped, so a failed bench keeps its exit status and stops make.
+sim_first_line = out=$$(signoff sim $(CONFIG) $$bench --corner tt) || { status=$$?; \
+	  printf '%s\n' "$$out"; echo "$$bench: signoff sim exited with $$status" >&2; exit $$status; }; \
+	  printf '%s\n' "$$out" | sed -n 1p
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
@@ -14,14 +20,14 @@ setup:
 	@command -v signoff >/dev/null || { echo "signoff is not installed on this machine" >&2; exit 1; }
 
 # the filter's benches at the typical corner, as a results table
-results: setup
-	@set -e; for bench in $(FILTER_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt | head -n 1; \
+results: setup layout
+	@for bench in $(FILTER_BENCHES); do \
+	  $(sim_first_line); \
 	done
 
-blocks: setup
-	@set -e; for bench in $(BLOCK_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt | head -n 1; \
+blocks: setup layout
+	@for bench in $(BLOCK_BENCHES); do \
+	  $(sim_first_line); \
 	done
 
 test: setup
@@ -53,7 +59,7 @@ signoff: setup layout
 	signoff run $(CONFIG)
 
 # the datasheet's plots, from fresh runs at the typical corner
-plots: setup
+plots: setup layout
 	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
 	signoff sim $(CONFIG) f0 --corner tt --samples 0 --out build/plots/f0
 	signoff sim $(CONFIG) func --corner tt --out build/plots/func
@@ -64,5 +70,16 @@ readme:
 	$(PYTHON) doc/results.py build/signoff/aureate_ladder/spec/values.csv build/signoff/pole_pair/spec/values.csv
 
 # the blocks' shortest benches at the crossings of the specification's ranges, recorded in doc/crossings.md
-crossings: setup
+# crossings.py records a failed bench in its table and still exits 0, so the table is checked here
+crossings: setup layout
 	$(PYTHON) doc/crossings.py
+	@if grep '^|' doc/crossings.md | grep -F -e ngspice -e exited -e '| none |' -e '| not run |'; then \
+	  echo "crossings: a bench failed, see doc/crossings.md" >&2; exit 1; fi
+
+# f0 with the trim code set at 27 C and held at -40, 27 and 125 C, recorded in doc/drift.md
+drift: setup layout
+	$(PYTHON) doc/drift.py
+
+# area by block, from the drawn pole pair and the netlists, recorded in doc/area.md
+area: layout
+	$(KLAYOUT_PYTHON) doc/area.py

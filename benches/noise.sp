@@ -20,5 +20,10 @@ let density_sq = onoise_spectrum*onoise_spectrum
 let area = integ(density_sq)
 let vn_out_uv = sqrt(area[length(area)-1])*1e6
 print vn_out_uv
+
+* the density, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end
