@@ -6,7 +6,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 FILTER_BENCHES := irr f0 ripple im3 noise idd func
 BLOCK_BENCHES := gm_cell cell_cap well_sweep trim_span reg_loop ldo_dropout ldo_clamp ldo_margin tune_loop tune_margin tune_start clamp q_start vq_range
 
-.PHONY: setup results blocks test signoff plots readme crossings drift area layout layout-plot bit-wiring bit-wiring-check
+.PHONY: setup results blocks test signoff plots plot-setup model-records readme crossings drift area layout layout-plot bit-wiring bit-wiring-check
 
 # One bench at the typical corner, its first line shown. The output is captured
 # rather than piped, so a failed bench keeps its exit status and stops make.
@@ -58,12 +58,35 @@ signoff: setup layout
 	signoff run signoff/pole_pair.toml
 	signoff run $(CONFIG)
 
-# the datasheet's plots, from fresh runs at the typical corner
-plots: setup layout
-	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
-	signoff sim $(CONFIG) f0 --corner tt --samples 0 --out build/plots/f0
-	signoff sim $(CONFIG) func --corner tt --out build/plots/func
+# the datasheet's curves, from fresh runs (make -j6 plots runs them side by side)
+PLOT_RUNS := plot-f0-tt plot-f0-ss_cold plot-f0-ff_hot plot-func plot-im3 plot-noise
+
+plots: setup layout plot-setup $(PLOT_RUNS)
 	$(PYTHON) doc/plots.py build/plots
+
+plot-setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+
+plot-f0-%: setup layout
+	signoff sim $(CONFIG) f0 --corner $* --samples 0 --out build/plots/f0_$*
+
+plot-func: setup layout
+	signoff sim $(CONFIG) func --corner tt --out build/plots/func
+
+plot-im3: setup layout
+	signoff sim $(CONFIG) im3 --corner ff_hot --samples 0 --out build/plots/im3
+
+plot-noise: setup layout
+	signoff sim $(CONFIG) noise --corner tt --at temp=125 --out build/plots/noise
+
+# the model far past CI: 1,000 draws a corner and IM3 against tone level, recorded in doc/model_records.md
+MODEL_RUNS := model-run-tt model-run-ss_cold model-run-ff_hot
+
+model-records: setup layout plot-setup $(MODEL_RUNS)
+	$(PYTHON) doc/model_records.py build/records/model
+
+model-run-%: setup layout
+	signoff sim $(CONFIG) model --corner $* --out build/records/model/$*
 
 # the README's results table, from the last sign-off run
 readme:
@@ -77,7 +100,7 @@ crossings: setup layout
 	  echo "crossings: a bench failed, see doc/crossings.md" >&2; exit 1; fi
 
 # f0 with the trim code set at 27 C and held at -40, 27 and 125 C, recorded in doc/drift.md
-drift: setup layout
+drift: setup layout plot-setup
 	$(PYTHON) doc/drift.py
 
 # area by block, from the drawn pole pair and the netlists, recorded in doc/area.md
