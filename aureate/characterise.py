@@ -62,9 +62,12 @@ def run_deck(folder, deck, stem, environment, required=(), **values):
     """Fill one deck from benches/model, run it in the folder and return its printed figures."""
     text = Deck((DECKS / f"{deck}.sp").read_text()).substitute(root=ROOT, **values)
     (folder / f"{stem}.sp").write_text(text)
-    with open(folder / f"{stem}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment,
-                                stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    try:
+        with open(folder / f"{stem}.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", f"{stem}.sp"], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    except OSError as error:
+        raise SimulationError(f"{stem}: cannot run ngspice: {error}") from None
     lines = (folder / f"{stem}.log").read_text(errors="replace").splitlines()
     trouble = next((line.strip() for line in lines if FAILURE.search(line)), None)
     if trouble:
