@@ -80,13 +80,8 @@ plot-noise: setup layout
 	signoff sim $(CONFIG) noise --corner tt --at temp=125 --out build/plots/noise
 
 # the model far past CI: 1,000 draws a corner and IM3 against tone level, recorded in doc/model_records.md
-MODEL_RUNS := model-run-tt model-run-ss_cold model-run-ff_hot
-
-model-records: setup layout plot-setup $(MODEL_RUNS)
+model-records: setup layout plot-setup
 	$(PYTHON) doc/model_records.py build/records/model
-
-model-run-%: setup layout
-	signoff sim $(CONFIG) model --corner $* --out build/records/model/$*
 
 # the README's results table, from the last sign-off run
 readme:

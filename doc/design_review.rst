@@ -456,3 +456,107 @@ I against 207 fF for Q, pole pair's extraction at 2e14857; 206 against 216 fF
 at 245c613), about 0.3% of a node's capacitance. Its source in the routing was
 not traced, and the common centroid cannot cancel it, because it is wiring and
 not a gradient. The image rejection above already includes it.
+
+Model of the drawn filter
+-------------------------
+
+The specification's band row (image rejection over -10 to -30 MHz at the
+first percentile of 200 mismatch draws) is judged on a nodal model of the
+ladder (``aureate/model.py``), fed at each corner by the model bench's own
+block runs: the unit cell biased as in the filter (y-parameters, noise, cubic
+terms, and its slopes against vreg and the well drop), 100 unit cells, 40 trim
+arrays and 40 pads with the kit's mismatch models, the trim array with its
+drawn bit-net wiring at all 16 codes, one extracted pole pair for its node
+wiring, 30 copies of gm_tune, ldo and q_bias with mismatch for the shared
+errors, and the transistor filter's AC at its nearest code. A review of the
+drawn filter (clean clone of e93e898) before the model was built found what
+such a model must hold.
+
+The transistor draws of the f0 bench move the centre at code 8 by 2.65, 3.28
+and 2.19% (sigma) at tt, ss_cold and ff_hot, far more than 26 cells of 0.4%
+each can. The cause is the tuning loop: the replica's offset over its dV sets
+a g error that every cell shares and that the trim then absorbs, so each draw
+lands on its own trim residual. The model bench measures it directly as the
+sigma of vreg over its 30 loop copies times the cells' dg/dvreg, and gets
+2.62, 3.21 and 2.25%. q_bias's drop varies by 1.26, 1.83 and 0.58 mV (sigma)
+over the same copies, against 1.2 mV at tt and 1.5 to 1.9 mV at ss in the
+review's 40 draws, which moves every cell's output conductance together by
+0.036, 0.061 and 0.014% of g. Both are drawn once a draw and applied to every
+cell. Without them the model's first percentile reads 0.29 to 0.41 dB higher
+and every draw takes one code (doc/model_records.md, which reruns the same
+comparison with 1,000 draws), so a model of per-unit errors alone would meet
+its row for the wrong reason.
+
+The review also found the model's weak point. With the cells' input
+capacitance, the series resistance of the arrays and pads and about 0.15 ns
+of excess delay a cell, a nodal model followed the transistors' +f response
+within 0.1 dB, so agreement within 2 dB at -20 MHz was never in doubt. The
+band edge and the tail were. Our first model missed the drawn pole pair's own
+wiring and read the band edge 0.3 dB low (see the failure notes). The project
+row model_edge_error now holds the band-edge figure of the model within 0.5
+dB of the transistors' at the same code at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model bench, ``signoff sim`` on b2a169d)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Nearest code, transistors
+     - 8
+     - 6
+     - 10
+   * - Image rejection at -20 MHz, transistors / model (dB)
+     - 36.40 / 36.50
+     - 36.26 / 36.34
+     - 36.49 / 36.53
+   * - Band edge, transistors / model (dB)
+     - 25.98 / 26.03
+     - 25.97 / 25.97
+     - 25.93 / 25.98
+   * - Centre frequency at code 8, transistors / model (MHz)
+     - 19.89 / 19.85
+     - 18.78 / 18.74
+     - 21.06 / 20.89
+   * - First percentile of the band figure, 200 draws (dB)
+     - 25.56
+     - 25.38
+     - 25.61
+   * - Band-edge sigma, model 200 draws / transistors 10 draws (dB)
+     - 0.173 / 0.105
+     - 0.206 / 0.140
+     - 0.149 / 0.193
+   * - Ripple at the 99th percentile, model (dB)
+     - 1.32
+     - 1.38
+     - 1.36
+   * - Codes over 200 draws
+     - 5 to 10
+     - 3 to 9
+     - 7 to 12
+   * - IM3 at the nearest code, transistors / model (dBc)
+     - -48.2 / -52.7
+     - -47.2 / -45.2
+     - -38.8 / -41.7
+   * - Output noise 10 to 30 MHz, model at the corner's temperature (uV)
+     - 121
+     - 106
+     - 143
+
+The transistors' band-edge sigma is that of the ten draws of the review's
+clean-clone run of e93e898 (irr bench). At tt and ss_cold the model's sigma
+over 200 draws is 1.5 to 1.65 times that, more than the sampling error of ten
+draws (about 24% at one sigma) explains, and at ff_hot it is 0.77 times. We
+did not trace the difference. At tt and ss_cold it leaves the model's first
+percentile on the low side of what the transistors would give. The model's IM3 comes from one cubic term on each cell's input
+and one on its output, fitted to DC sweeps, and misses the transistors by 2 to
+4.5 dB of either sign. It is quoted, and the im3 rows stay on the transistors.
+The model's noise leaves out the tuning loop, the regulator and q_bias, and at
+tt and ss_cold it is taken at 27 and -40 C, where the output_noise row is at
+125 C (145.7 uV at tt, noise bench).
+
+The review's last point was the drift of a trim set once. With the code
+chosen at 27 C and held, f0 stays within 1.35, 1.99 and 0.73% of 20 MHz from
+-40 to 125 C at tt, ss_cold and ff_hot (doc/drift.md, ``make drift``), which
+the datasheet gives as the trim's only cost over temperature.

@@ -332,3 +332,28 @@ steps of 0.998 to 1.000, 1.097 to 1.100 and 0.897 to 0.902 LSB at tt, ss_cold
 and ff_hot (CI run of 2e14857). The separate
 trim_span_drawn rows were folded into the trim_span rows, whose limits they
 shared.
+
+Model
+-----
+
+**A model that left out the pole pair's own wiring.** The first model built
+each node from the schematic trim array with its bit-net wiring
+(benches/bit_wiring.inc), its pad and its cells, and it read the centre
+frequency at the transistors' code 1.5% high at every corner (20.18 against
+19.89 MHz at tt) and the band edge 0.31, 0.34 and 0.34 dB low at tt, ss_cold
+and ff_hot (the model bench with ``signoff sim`` at each corner, on a working tree
+that was never committed, before benches/model/pole.sp existed). That is most of the 0.5 dB that the model_edge_error
+row allows. The extracted pole pair carries the wiring of its node ports and
+top plates, which the schematic does not hold. The model bench now also runs
+one extracted pole pair at code 8 (benches/model/pole.sp) and takes each
+path's node capacitance less the schematic array and the pair's cells as that
+path's wiring (48 fF on I and 59 fF on Q at tt). With it the centre frequency
+at code 8 is within 0.2% of the transistors' at tt and ss_cold (19.85 against
+19.89, 18.74 against 18.78 MHz) and 0.8% at ff_hot (20.89 against 21.06 MHz),
+and the band-edge error is 0.053, 0.003 and 0.044 dB.
+
+Because that wiring is calibrated at code 8, a trim bank that is wrong at code
+8 is taken up by it there. The planted trim_msb_half therefore moves the
+model's centre frequency at code 8 by only 0.4% (19.92 against 19.85 MHz at
+tt), while the model's trim span falls from 51.9 to 33.5%. The model's fault
+row is the trim span for that reason (model_trim_span, at least 48.4%).

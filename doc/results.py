@@ -6,6 +6,7 @@ the models run's values.csv and then the pole pair's.
 """
 
 import csv
+import statistics
 import subprocess
 import sys
 import tomllib
@@ -24,6 +25,7 @@ for name in ("signoff/aureate_ladder.limits.toml", "signoff/aureate_ladder.toml"
 
 low = defaultdict(dict)
 high = defaultdict(dict)
+samples = defaultdict(lambda: defaultdict(list))
 views = defaultdict(set)
 # the filter benches hold the drawn core; signoff's column names the rest of the netlist
 FILTER_BENCHES = {"irr", "f0", "ripple", "im3", "noise", "idd", "func"}
@@ -37,9 +39,12 @@ for values_csv in values_csvs:
             value = float(record["value"])
             low[record["row"]][corner] = min(value, low[record["row"]].get(corner, value))
             high[record["row"]][corner] = max(value, high[record["row"]].get(corner, value))
+            samples[record["row"]][corner].append(value)
             netlist = NETLISTS.get(record["netlist"], record["netlist"])
             if rows[record["row"]]["figure"].split(".")[0] in FILTER_BENCHES:
                 netlist = "extracted pole pair, schematic elsewhere"
+            elif rows[record["row"]]["figure"].split(".")[0] == "model":
+                netlist = "model, from block runs at the corner (extracted pole pair in its transistor AC)"
             elif rows[record["row"]]["figure"].split(".")[0] == "trim_span":
                 netlist = "schematic array with its extracted bit-net wiring"
             views[record["row"]].add(netlist)
@@ -81,6 +86,17 @@ for name, row in rows.items():
     kind = "stretch, " if row.get("stretch") and "min" in row else ""
     lines.append(f"| {name} | {kind}{limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                  + f" | {bench}{samples} | {', '.join(sorted(views[name]))} |")
+
+# the band edge's spread: the model's 200 draws beside the transistors' own ten
+spread = []
+for corner in corners:
+    draws = samples["image_rejection_band_edge"].get(corner, [])
+    model_sigma = high["model_band_edge_sigma"].get(corner)
+    if len(draws) > 1 and model_sigma is not None:
+        spread.append(f"| {corner} | {statistics.stdev(draws):.3f} ({len(draws)} draws) | {model_sigma:.3f} (200 draws) |")
+if spread:
+    lines += ["", "Sigma of the worst image rejection over 10 to 30 MHz at each corner:", "",
+              "| Corner | Transistors, irr bench (dB) | Model (dB) |", "|---|---|---|"] + spread
 
 start, end = "<!-- results: made by doc/results.py -->", "<!-- end of results -->"
 for document in (root / "README.md", root / "doc/datasheet.md"):

@@ -28,7 +28,7 @@ aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz l
 
 ## Results
 
-The table is made by doc/results.py from the last whole sign-off runs (`signoff run signoff/aureate_ladder.toml` and `signoff run signoff/pole_pair.toml`, kept in build/signoff/*/spec/values.csv). Each figure is at the corner of its column, on the netlist that its last column names: the filter benches simulate the extracted pole pair in every ladder node and the schematics of the other blocks, trim_span the schematic array with its extracted bit-net wiring, and the block benches the schematics; a row with draws shows the worst of its mismatch samples. Rows with no value in a column are not run at that corner. The rows that are missed stand in signoff/pending with their reasons.
+The table is made by doc/results.py from the last whole sign-off runs (`signoff run signoff/aureate_ladder.toml` and `signoff run signoff/pole_pair.toml`, kept in build/signoff/*/spec/values.csv). Each figure is at the corner of its column, on the netlist that its last column names: the filter benches simulate the extracted pole pair in every ladder node and the schematics of the other blocks, trim_span the schematic array with its extracted bit-net wiring, and the block benches the schematics. The model rows come from the model bench, which runs its block decks and the transistor filter at the corner and then the Python model. A row with draws shows the worst of its mismatch samples. Rows with no value in a column are not run at that corner. The rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results: made by doc/results.py -->
 Sign-off run of commit 2e14857 (`bash .ci/run` on a clean clone).
@@ -87,10 +87,20 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make results` | installs what the benches need, runs the filter's benches at the typical corner and prints one line of figures for each |
-| `make test` | installs what the tests need and runs the tests of the measurement code |
+| `make results` | installs what the benches need, draws the pole pair, runs the filter's benches at the typical corner (irr and f0 with their ten mismatch draws) and prints one line of figures for each; it stops with the bench's status when a bench fails or misses a row, and took 11 minutes on a clean clone on this project's 8-core machine |
+| `make test` | installs what the tests need and runs the tests of the measurement code, the model and the characterisation |
 
-`make layout` draws the pole pair (build/gds/pole_pair.gds) from its KLayout script with the Python that has the klayout module (`$PYTHON_EXE`). `make signoff` draws it and runs both sign-off configurations: `signoff run signoff/pole_pair.toml` (DRC, LVS, extraction and the pole pair's own row) and `signoff run signoff/aureate_ladder.toml` (every row of the specification, with the filter benches on the extracted pole pair). `make bit-wiring` extracts the drawn pole pair and rewrites benches/bit_wiring.inc, the bit nets' wiring that trim_span adds to the schematic array, and `make bit-wiring-check` fails if the committed file no longer matches the drawing. `.ci/run` runs the tests, draws the layout, runs that check and both sign-off configurations, and then prints the pending list and the wall time.
+`make layout` draws the pole pair (build/gds/pole_pair.gds) from its KLayout script with the Python that has the klayout module (`$PYTHON_EXE`). `make signoff` draws it and runs both sign-off configurations: `signoff run signoff/pole_pair.toml` (DRC, LVS, extraction and the pole pair's own row) and `signoff run signoff/aureate_ladder.toml` (every row of the specification, with the filter benches on the extracted pole pair and the model bench at every corner). `make bit-wiring` extracts the drawn pole pair and rewrites benches/bit_wiring.inc, the bit nets' wiring that trim_span adds to the schematic array, and `make bit-wiring-check` fails if the committed file no longer matches the drawing. `.ci/run` runs the tests, draws the layout, runs that check and both sign-off configurations, and then prints the pending list and the wall time.
+
+Records too long for CI are make targets whose results are committed in doc/:
+
+| Command | Record |
+|---|---|
+| `make -j6 plots` | the datasheet's curves (response and image rejection at three corners, start-up, IM3 spectrum, noise density) |
+| `make model-records` | the model's band-edge histogram over 1,000 draws a corner, with and without the shared errors, and its IM3 against tone level (doc/model_records.md) |
+| `make drift` | f0 with the trim code set at 27 C and held from -40 to 125 C at every corner (doc/drift.md) |
+| `make area` | area by block (doc/area.md) |
+| `make crossings` | the blocks' shortest benches at the crossings of the specification's ranges (doc/crossings.md) |
 
 The project needs the `signoff` command, which is installed on the project's machines, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows of the specification are missed or not built, they stand in `signoff/pending` with their reasons and the run ends `SIGNOFF OPEN`.
 
@@ -99,8 +109,8 @@ The project needs the `signoff` command, which is installed on the project's mac
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file: nauta_gm, trim_cap, pole_pair, ladder, gm_tune, ldo, q_bias and the top aureate_ladder |
-| benches/ | ngspice decks, one for each bench name of the sign-off |
-| aureate/ | the measurement code (image rejection, centre frequency, ripple, IM3, transient function) that the benches' post steps call |
+| benches/ | ngspice decks, one for each bench name of the sign-off, and in benches/model/ the decks that the model bench fills in at each corner |
+| aureate/ | the measurement code (image rejection, centre frequency, ripple, IM3, transient function) that the benches' post steps call, the model of the ladder (model.py), and the model bench's block runs (characterise.py, model_bench.py) |
 | layout/ | the pole pair's KLayout scripts: kit access (pdk.py), the interleaved trim arrays, the cross-coupling cells and the block that joins them |
 | signoff/ | the sign-off configurations (the whole IP and the drawn pole pair), the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs (cases/) and the planted faults (faults/) |

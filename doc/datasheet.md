@@ -12,7 +12,7 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 |---|---|
 | Supply vdd | 1.62 to 1.98 V |
 | Temperature | -40 to 125 C |
-| Reference resistor | 5.0 kOhm between rref_p and rref_n, off chip |
+| Reference resistor | 5.0 kOhm between rref_p and rref_n, off chip, 1% or better (see below) |
 | Source | 500 Ohm a pin (mixer) |
 | Load | 2 pF a pin (ADC) |
 | Trim | 4 bits, static, 1.2 V CMOS levels; one LSB is 2.67% of node capacitance |
@@ -32,6 +32,22 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 | out_ip, out_in, out_qp, out_qn | output | I and Q to the ADC |
 | trim3..trim0 | input | capacitor trim code, trim3 is the MSB |
 | rref_p, rref_n | analog | reference resistor |
+
+## Reference resistor and trim range
+
+Every g is set to 1/Rref, so the centre frequency scales as 1/Rref and the trim takes up the
+resistor's error along with the capacitor spread. One code is 2.67% of node capacitance, so each 1%
+of resistor error costs 0.37 of a code. Over the model's 200 mismatch draws at the three locked
+corners the nearest codes run from 3 (ss_cold) to 12 (ff_hot), which leaves three codes, about 8% of
+f0, free at each end (code_min and code_max of the model bench in the sign-off run named above the
+results table). The resistor's temperature coefficient reaches the filter in the same way, so a
+resistor of 100 ppm/K moves f0 by a further 1.65% over -40 to 125 C on top of the drift below.
+
+The trim is set once, for example at test at 27 C, and held. With the code chosen at 27 C, f0 stays
+within 1.35% (tt), 1.99% (ss_cold) and 0.73% (ff_hot) of 20 MHz from -40 to 125 C, against the 4%
+that the centre-frequency row allows (doc/drift.md, `make drift` on commit c21ef10).
+
+![f0 at a held code](drift.png)
 
 ## Results
 
@@ -86,6 +102,43 @@ Sign-off run of commit 2e14857 (`bash .ci/run` on a clean clone).
 | pole_frequency | 32.5 to 40.5 | MHz | 36.35 | 34.4 | 38.35 | pole | extracted |
 <!-- end of results -->
 
+Each row names its bench and its netlist. The filter benches (irr, f0, ripple, im3, noise, idd,
+func) simulate the extracted pole pair in every ladder node and the schematics of the other blocks.
+The model rows come from `aureate/model.py`, a nodal analysis of the ladder whose parameters the
+model bench measures at the same corner: the unit cell biased as in the filter, 100 unit cells, 40
+trim arrays and 40 pads with the kit's mismatch models, the trim array at all 16 codes with its drawn
+bit-net wiring, one extracted pole pair for its node wiring, and 30 copies of the tuning loop,
+regulator and q_bias with mismatch for the g error and well-bias error that every cell shares. Each
+of its 200 draws takes its own nearest code. The same bench runs the transistor filter at its
+nearest code, and the model is held to it on image rejection at -20 MHz (model_agreement) and at the
+band edge (model_edge_error). Rows that are still missed stand in signoff/pending with their reasons.
+
+## Curves
+
+![Complex response at the three corners](response_corners.png)
+
+![Image rejection across the band](image_rejection.png)
+
+The +f response is the wanted channel and the -f response its image, each as the power of I and Q
+at the nearest code. Image rejection is the ratio of the two at the same |f|.
+
+![Power-up and the two tones at tt](startup_tt.png)
+
+![IM3 spectrum at ff_hot](im3_spectrum.png)
+
+![Output noise density](noise_density.png)
+
+The output noise is an estimate from .noise on the transistors (ngspice's devices are silent in a
+transient), at 125 C as the output_noise row.
+
+![Model: band-edge image rejection over 1,000 draws](model_histogram.png)
+
+The histogram is the model's worst image rejection over 10 to 30 MHz for 1,000 draws a corner, with
+the first percentile dotted and the specification's 25 dB solid (doc/model_records.md, with the IM3
+of the model against tone level). The first six curves are drawn by doc/plots.py (`make plots`), the
+histogram by doc/model_records.py (`make model-records`) and the drift by doc/drift.py (`make
+drift`). Each names its commit in its title.
+
 ## Layout
 
 Only the pole pair is drawn so far. Each of the three ladder nodes is one pole pair, so the filter holds three.
@@ -105,10 +158,22 @@ The plot is made by doc/layout_plot.py from build/gds/pole_pair.gds (`make layou
 
 The trim_span rows read the schematic array with each bit net's extracted wiring added (benches/bit_wiring.inc, written from the extraction by layout/bit_wiring.py and compared with it in CI), since trim_cap itself holds none.
 
-## Plots
+## Area
 
-![Complex response at tt](response_tt.png)
+Only the pole pair is drawn. For the other blocks the area is the sum of their devices (W x L of
+every MOSFET and w x l of every capacitor and resistor), which leaves out wiring, spacing and wells,
+so drawn blocks will be larger. The pole pair's own devices come to 8,340 um2 against 34,819 um2
+drawn.
 
-![Power-up and the two tones at tt](startup_tt.png)
+| Block | Basis | Each (um2) | Count | Area (um2) |
+|---|---|---|---|---|
+| pole_pair | drawn, bounding box | 34,819 | 3 | 104,458 |
+| ladder outside its pole pairs | devices | 9,478 | 1 | 9,478 |
+| gm_tune | devices | 25,377 | 1 | 25,377 |
+| ldo without its vreg decoupling | devices | 4,751 | 1 | 4,751 |
+| ldo vreg decoupling | devices | 409,600 | 1 | 409,600 |
+| q_bias | devices | 2,297 | 1 | 2,297 |
+| Total | | | | 555,961 |
 
-Both plots are drawn by doc/plots.py from the f0 and func benches at tt (`make plots` on commit ca10f66).
+The table is made by doc/area.py (`make area`, doc/area.md). The vreg decoupling is three quarters
+of the IP. It stays at 5 nF, because the regulator's compensation is set for it.
