@@ -55,5 +55,9 @@ for bench, names in shown.items():
             cells.append("not run" if result is None else result.get("failed", result.get(name, "none"))[:60])
         lines.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
 (root / "doc/crossings.md").write_text("\n".join(lines) + "\n")
+# the table keeps every failure, and then the run fails
 missing = [key for key in ((b, c) for b in shown for c in corners) if key not in found]
-sys.exit(1 if missing else 0)
+failed = [key for key, result in found.items() if "failed" in result or "none" in result.values()]
+for bench, corner in missing + failed:
+    print(f"crossings: {bench} at {corner} did not run or gave no figure", file=sys.stderr)
+sys.exit(1 if missing or failed else 0)

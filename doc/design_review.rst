@@ -552,9 +552,11 @@ did not trace the difference. At tt and ss_cold it leaves the model's first
 percentile on the low side of what the transistors would give. The model's IM3 comes from one cubic term on each cell's input
 and one on its output, fitted to DC sweeps, and misses the transistors by 2 to
 4.5 dB of either sign. It is quoted, and the im3 rows stay on the transistors.
-The model's noise leaves out the tuning loop, the regulator and q_bias, and at
-tt and ss_cold it is taken at 27 and -40 C, where the output_noise row is at
-125 C (145.7 uV at tt, noise bench).
+The model's noise leaves out the tuning loop, the regulator and q_bias. At
+ff_hot, the one corner where the model bench runs at 125 C like the
+output_noise row, it gives 142.7 uV against the transistors' 142.7 uV (noise
+bench, clean-clone run of 2e14857); at tt and ss_cold it is taken at 27 and
+-40 C and cannot be set beside that row.
 
 The review's last point was the drift of a trim set once. With the code
 chosen at 27 C and held, f0 stays within 1.35, 1.99 and 0.73% of 20 MHz from

@@ -38,9 +38,11 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 Every g is set to 1/Rref, so the centre frequency scales as 1/Rref and the trim takes up the
 resistor's error along with the capacitor spread. One code is 2.67% of node capacitance, so each 1%
 of resistor error costs 0.37 of a code. Over the model's 200 mismatch draws at the three locked
-corners the nearest codes run from 3 (ss_cold) to 12 (ff_hot), which leaves three codes, about 8% of
-f0, free at each end (code_min and code_max of the model bench in the sign-off run named above the
-results table). The resistor's temperature coefficient reaches the filter in the same way, so a
+corners the nearest codes run from 3 (ss_cold) to 12 (ff_hot), and over its 1,000 draws a corner
+from 1 to 13 (code_min and code_max of the model bench in the sign-off run named above the results
+table, and doc/model_records.md). So the draws' own tails leave one code free at the low end and two
+at the high end, and a 1% resistor takes 0.4 of a code of that. A looser resistor needs the tails
+checked again with `make model-records`. The resistor's temperature coefficient reaches the filter in the same way, so a
 resistor of 100 ppm/K moves f0 by a further 1.65% over -40 to 125 C on top of the drift below.
 
 The trim is set once, for example at test at 27 C, and held. With the code chosen at 27 C, f0 stays
