@@ -15,7 +15,7 @@ sim_first_line = out=$$(signoff sim $(CONFIG) $$bench --corner tt) || { status=$
 	  printf '%s\n' "$$out" | sed -n 1p
 
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir numpy pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir "numpy>=2.0" pytest
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
 	@command -v signoff >/dev/null || { echo "signoff is not installed on this machine" >&2; exit 1; }
 
