@@ -499,7 +499,7 @@ dB of the transistors' at the same code at every corner.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench, ``signoff sim`` on b2a169d)
+   * - Figure (model bench, sign-off run of cc1f1ca on a clean clone)
      - tt
      - ss_cold
      - ff_hot
@@ -544,8 +544,8 @@ dB of the transistors' at the same code at every corner.
      - 106
      - 143
 
-The transistors' band-edge sigma is that of the ten draws of the review's
-clean-clone run of e93e898 (irr bench). At tt and ss_cold the model's sigma
+The transistors' band-edge sigma is that of the irr bench's ten draws in the
+same run, equal to the review's run of e93e898. At tt and ss_cold the model's sigma
 over 200 draws is 1.5 to 1.65 times that, more than the sampling error of ten
 draws (about 24% at one sigma) explains, and at ff_hot it is 0.77 times. We
 did not trace the difference. At tt and ss_cold it leaves the model's first

@@ -25,7 +25,7 @@ for name in ("signoff/aureate_ladder.limits.toml", "signoff/aureate_ladder.toml"
 
 low = defaultdict(dict)
 high = defaultdict(dict)
-samples = defaultdict(lambda: defaultdict(list))
+drawn = defaultdict(lambda: defaultdict(list))
 views = defaultdict(set)
 # the filter benches hold the drawn core; signoff's column names the rest of the netlist
 FILTER_BENCHES = {"irr", "f0", "ripple", "im3", "noise", "idd", "func"}
@@ -39,7 +39,7 @@ for values_csv in values_csvs:
             value = float(record["value"])
             low[record["row"]][corner] = min(value, low[record["row"]].get(corner, value))
             high[record["row"]][corner] = max(value, high[record["row"]].get(corner, value))
-            samples[record["row"]][corner].append(value)
+            drawn[record["row"]][corner].append(value)
             netlist = NETLISTS.get(record["netlist"], record["netlist"])
             if rows[record["row"]]["figure"].split(".")[0] in FILTER_BENCHES:
                 netlist = "extracted pole pair, schematic elsewhere"
@@ -88,15 +88,15 @@ for name, row in rows.items():
                  + f" | {bench}{samples} | {', '.join(sorted(views[name]))} |")
 
 # the band edge's spread: the model's 200 draws beside the transistors' own ten
-spread = []
+sigmas = []
 for corner in corners:
-    draws = samples["image_rejection_band_edge"].get(corner, [])
+    draws = drawn["image_rejection_band_edge"].get(corner, [])
     model_sigma = high["model_band_edge_sigma"].get(corner)
     if len(draws) > 1 and model_sigma is not None:
-        spread.append(f"| {corner} | {statistics.stdev(draws):.3f} ({len(draws)} draws) | {model_sigma:.3f} (200 draws) |")
-if spread:
+        sigmas.append(f"| {corner} | {statistics.stdev(draws):.3f} ({len(draws)} draws) | {model_sigma:.3f} (200 draws) |")
+if sigmas:
     lines += ["", "Sigma of the worst image rejection over 10 to 30 MHz at each corner:", "",
-              "| Corner | Transistors, irr bench (dB) | Model (dB) |", "|---|---|---|"] + spread
+              "| Corner | Transistors, irr bench (dB) | Model (dB) |", "|---|---|---|"] + sigmas
 
 start, end = "<!-- results: made by doc/results.py -->", "<!-- end of results -->"
 for document in (root / "README.md", root / "doc/datasheet.md"):

@@ -54,7 +54,7 @@ that the centre-frequency row allows (doc/drift.md, `make drift` on commit c21ef
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit 2e14857 (`bash .ci/run` on a clean clone).
+Sign-off run of commit cc1f1ca.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -64,6 +64,7 @@ Sign-off run of commit 2e14857 (`bash .ci/run` on a clean clone).
 | im3 | at most -35 | dBc | -48.23 | -47.22 | -38.82 | im3 | extracted pole pair, schematic elsewhere |
 | output_noise | at most 300 | uV | 145.7 | 148.4 | 142.7 | noise | extracted pole pair, schematic elsewhere |
 | supply_current | at most 5 | mA | 3.154 |  |  | idd | extracted pole pair, schematic elsewhere |
+| image_rejection_model | at least 25 | dB | 25.56 | 25.38 | 25.61 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
 | image_rejection_stretch | stretch, at least 38 | dB | 36.12 | 35.87 | 36.13 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
 | centre_frequency_untrimmed | quoted | MHz | 19.89 | 18.78 | 21.06 | f0 | extracted pole pair, schematic elsewhere |
 | function_typical | at least 30 | dB | 36.49 |  |  | func | extracted pole pair, schematic elsewhere |
@@ -71,6 +72,7 @@ Sign-off run of commit 2e14857 (`bash .ci/run` on a clean clone).
 | startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | extracted pole pair, schematic elsewhere |
 | regulator_stability | at least 45 | deg | 95.24 | 74.46 | 93.84 | reg_loop | schematic |
 | tuning_stability | at least 45 | deg | 94.06 | 95.85 | 91.84 | tune_loop | schematic |
+| model_agreement | at most 2 | dB | 0.09591 | 0.0792 | 0.03989 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
 | unit_output_conductance | 0 to 0.5 | % | 0.2036 | 0.1072 | 0.2668 | gm_cell | schematic |
 | unit_matching | at most 0.01 |  | 0.003963 |  |  | gm_match, sigma/mean of 200 draws | schematic |
 | unit_output_conductance_matching | at most 0.367 | % | 0.3556 |  |  | gm_match, sigma of 200 draws | schematic |
@@ -101,7 +103,23 @@ Sign-off run of commit 2e14857 (`bash .ci/run` on a clean clone).
 | tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.992 | tune_start | schematic |
 | centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.78 to 20.13 | 19.75 to 20.2 | 19.77 to 20.26 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
 | trim_headroom | 1 to 14 |  | 6 to 9 | 4 to 7 | 8 to 11 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| model_edge_error | at most 0.5 | dB | 0.05299 | 0.002574 | 0.04423 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_band_edge_median | quoted | dB | 25.86 | 25.79 | 25.87 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_band_edge_sigma | quoted | dB | 0.1728 | 0.2065 | 0.1492 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_ripple_p99 | quoted | dB | 1.321 | 1.378 | 1.362 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_noise | quoted | uV | 121.4 | 106.4 | 142.7 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_im3 | quoted | dBc | -52.65 | -45.25 | -41.72 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_centre_frequency_untrimmed | quoted | MHz | 19.85 | 18.74 | 20.89 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_trim_span | at least 48.4 | % | 51.95 |  |  | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
 | pole_frequency | 32.5 to 40.5 | MHz | 36.35 | 34.4 | 38.35 | pole | extracted |
+
+Sigma of the worst image rejection over 10 to 30 MHz at each corner:
+
+| Corner | Transistors, irr bench (dB) | Model (dB) |
+|---|---|---|
+| tt | 0.105 (10 draws) | 0.173 (200 draws) |
+| ss_cold | 0.140 (10 draws) | 0.206 (200 draws) |
+| ff_hot | 0.193 (10 draws) | 0.149 (200 draws) |
 <!-- end of results -->
 
 Each row names its bench and its netlist. The filter benches (irr, f0, ripple, im3, noise, idd,
