@@ -10,7 +10,7 @@ from string import Template
 
 import numpy as np
 
-from . import measure, post, wrdata
+from . import measure, model, post, wrdata
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,14 +23,13 @@ PAD_DRAWS = 40
 TUNE_COPIES = 30
 CODES = 16
 UNTRIMMED_CODE = 8
-POLE_PAIR_SIZE = 4
 
 # The filter's load on vreg in unit cells: 13 in each path's ladder and 8 in
 # each of the three pole pairs.
 LADDER_UNITS = 50
 
-R_SOURCE_OHM = 1000.0
-C_ADC_F = 1e-12
+FILTER_TOP = ROOT / "benches" / "filter_top.inc"
+SPICE_SCALE = {"meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 VREG_RANGE_V = (0.8, 1.3)
 DROP_RANGE_V = (0.02, 0.2)
 
@@ -135,6 +134,28 @@ def ladder_sizes():
     return sizes
 
 
+def spice_number(text, where):
+    match = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)(meg|k|m|u|n|p|f)?", text.lower())
+    if not match:
+        raise SimulationError(f"{where}: cannot read the value {text}")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def bench_loads():
+    """The filter bench's source resistance and ADC load, differential, from its own lines."""
+    values = {}
+    for line in FILTER_TOP.read_text().splitlines():
+        tokens = line.split()
+        if len(tokens) == 4 and tokens[0] in ("rsip", "cadc1"):
+            values[tokens[0]] = spice_number(tokens[3], f"filter_top.inc {tokens[0]}")
+    missing = [name for name in ("rsip", "cadc1") if name not in values]
+    if missing:
+        raise SimulationError(f"filter_top.inc: no line {', '.join(missing)}")
+
+    # a resistor in series in each pin counts twice, a capacitor from each pin to ground half
+    return 2 * values["rsip"], values["cadc1"] / 2
+
+
 def cubic(path):
     """Linear and cubic coefficients of a DC sweep, even terms fitted alongside."""
     record = wrdata.read(path, "v-sweep")
@@ -197,6 +218,7 @@ def passives(folder, environment, common, sizes):
                 + ["c_pad1", "r_pad1", "c_pad2", "r_pad2", "c_couple", "r_bias", "c_gate_wire", "c_out_wire"])
     figures = run_deck(folder, "passives", "passives", environment, required, **common, **sizes,
                        arrays="\n".join(arrays))
+    r_source, c_adc = bench_loads()
 
     return {
         "trim": {
@@ -211,9 +233,9 @@ def passives(folder, environment, common, sizes):
             "c_couple_f": figures["c_couple"],
             "r_bias_ohm": figures["r_bias"],
             "c_wire_f": figures["c_gate_wire"],
-            "r_source_ohm": R_SOURCE_OHM,
+            "r_source_ohm": r_source,
         },
-        "output": {"c_adc_f": C_ADC_F, "c_wire_f": figures["c_out_wire"]},
+        "output": {"c_adc_f": c_adc, "c_wire_f": figures["c_out_wire"]},
     }
 
 
@@ -222,9 +244,14 @@ def pole(folder, environment, common, unit, trim):
     figures = run_deck(folder, "pole", "pole", environment, ("c_node_i", "c_node_q"), **common,
                        vreg=f"{unit['vreg_v']:.6f}", well=f"{unit['vreg_v'] + unit['vq_drop_v']:.6f}")
 
-    # the pair's two cells each put one input and one output on every node
-    devices = trim["c_f"][UNTRIMMED_CODE] + POLE_PAIR_SIZE * (unit["c_in_f"] + unit["c_out_f"])
-    return {"c_wire_i_f": figures["c_node_i"] - devices, "c_wire_q_f": figures["c_node_q"] - devices}
+    # each path's node carries the input of one cross-coupling cell and the output of the other
+    wiring = {}
+    for path in model.PATHS:
+        cells = sum(size * (unit["c_in_f"] * (source == path) + unit["c_out_f"] * (target == path))
+                    for _, size, _, source, target, _ in model.CROSS)
+        node = figures[f"c_node_{path.lower()}"]
+        wiring[f"c_wire_{path.lower()}_f"] = node - trim["c_f"][UNTRIMMED_CODE] - cells
+    return wiring
 
 
 def check_range(stem, what, values, low, high):

@@ -39,6 +39,15 @@ def run(folder, environment):
         ("transistor_code", code),
     ]
 
+    # the errors that every cell shares, and the drawn pair's node wiring, as measured
+    shared = params["shared"]
+    figures += [
+        ("shared_g_sigma_pct", 100 * shared["sigma_g_shared"]),
+        ("shared_drop_sigma_mv", 1e3 * shared["sigma_drop_v"]),
+        ("pole_wiring_i_ff", 1e15 * params["pole"]["c_wire_i_f"]),
+        ("pole_wiring_q_ff", 1e15 * params["pole"]["c_wire_q_f"]),
+    ]
+
     # mismatch draws, each at its own nearest code
     draws = model.monte_carlo(params, count=DRAWS, seed=SEED)
     summary = model.summary(draws)

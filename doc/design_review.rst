@@ -478,14 +478,15 @@ each can. The cause is the tuning loop: the replica's offset over its dV sets
 a g error that every cell shares and that the trim then absorbs, so each draw
 lands on its own trim residual. The model bench measures it directly as the
 sigma of vreg over its 30 loop copies times the cells' dg/dvreg, and gets
-2.62, 3.21 and 2.25%. q_bias's drop varies by 1.26, 1.83 and 0.58 mV (sigma)
+2.62, 3.21 and 2.25% (shared_g_sigma_pct, model bench in the sign-off run of
+cc1f1ca). q_bias's drop varies by 1.26, 1.83 and 0.58 mV (sigma)
 over the same copies, against 1.2 mV at tt and 1.5 to 1.9 mV at ss in the
 review's 40 draws, which moves every cell's output conductance together by
 0.036, 0.061 and 0.014% of g. Both are drawn once a draw and applied to every
-cell. Without them the model's first percentile reads 0.29 to 0.41 dB higher
-and every draw takes one code (doc/model_records.md, which reruns the same
-comparison with 1,000 draws), so a model of per-unit errors alone would meet
-its row for the wrong reason.
+cell. Without them the model's first percentile over 1,000 draws reads 0.31
+to 0.38 dB higher and every draw takes one code (doc/model_records.md, ``make
+model-records``), so a model of per-unit errors alone would meet its row for
+the wrong reason.
 
 The review also found the model's weak point. With the cells' input
 capacitance, the series resistance of the arrays and pads and about 0.15 ns

@@ -143,3 +143,28 @@ def test_deck_without_ngspice_on_the_path_fails(tmp_path, monkeypatch):
     run = deck_folder(tmp_path, monkeypatch, "print 1")
     with pytest.raises(SimulationError, match="cannot run ngspice"):
         characterise.run_deck(run, "probe", "probe", {"PATH": str(tmp_path)}, (), resistance="2k")
+
+
+# Bench loads
+
+def test_bench_loads_come_from_the_filter_bench():
+    r_source, c_adc = characterise.bench_loads()
+    assert r_source == pytest.approx(1000.0)
+    assert c_adc == pytest.approx(1e-12)
+
+
+def test_bench_without_its_adc_load_fails(tmp_path, monkeypatch):
+    top = tmp_path / "filter_top.inc"
+    text = characterise.FILTER_TOP.read_text()
+    top.write_text("\n".join(line for line in text.splitlines() if not line.startswith("cadc1 ")))
+    monkeypatch.setattr(characterise, "FILTER_TOP", top)
+    with pytest.raises(SimulationError, match="cadc1"):
+        characterise.bench_loads()
+
+
+def test_spice_values_are_read_with_their_scale():
+    assert characterise.spice_number("2p", "x") == pytest.approx(2e-12)
+    assert characterise.spice_number("5.0k", "x") == pytest.approx(5000.0)
+    assert characterise.spice_number("1meg", "x") == pytest.approx(1e6)
+    with pytest.raises(SimulationError):
+        characterise.spice_number("two", "x")

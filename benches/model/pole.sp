@@ -14,6 +14,8 @@ ecm icm 0 vcm 0 1
 * trim pins at code 8
 vhigh high 0 {dvdd}
 
+* The ports are held by ideal sources, because the node's own admittance is
+* the figure; the filter runs through 500 Ohm and 2 pF in filter.sp.
 vip ip icm dc 0 ac 0.5
 vin in icm dc 0 ac -0.5
 vqp qp icm dc 0 ac 0

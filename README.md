@@ -105,7 +105,7 @@ Two commands do everything on a fresh machine, from the project's root:
 
 | Command | What it does |
 |---|---|
-| `make results` | installs what the benches need, draws the pole pair, runs the filter's benches at the typical corner (irr and f0 with their ten mismatch draws) and prints one line of figures for each; it stops with the bench's status when a bench fails or misses a row, and took 11 minutes on a clean clone on this project's 8-core machine |
+| `make results` | installs what the benches need, draws the pole pair, runs the filter's benches at the typical corner (irr and f0 with their ten mismatch draws) and prints one line of figures for each; it stops with the bench's status when a bench fails or misses a row, and took 11 minutes (672 s) on a scratch clone of e93e898 with this Makefile and the new benches copied in, on this project's 8-core machine |
 | `make test` | installs what the tests need and runs the tests of the measurement code, the model and the characterisation |
 
 `make layout` draws the pole pair (build/gds/pole_pair.gds) from its KLayout script with the Python that has the klayout module (`$PYTHON_EXE`). `make signoff` draws it and runs both sign-off configurations: `signoff run signoff/pole_pair.toml` (DRC, LVS, extraction and the pole pair's own row) and `signoff run signoff/aureate_ladder.toml` (every row of the specification, with the filter benches on the extracted pole pair and the model bench at every corner). `make bit-wiring` extracts the drawn pole pair and rewrites benches/bit_wiring.inc, the bit nets' wiring that trim_span adds to the schematic array, and `make bit-wiring-check` fails if the committed file no longer matches the drawing. `.ci/run` runs the tests, draws the layout, runs that check and both sign-off configurations, and then prints the pending list and the wall time.
