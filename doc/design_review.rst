@@ -500,7 +500,7 @@ dB of the transistors' at the same code at every corner.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (model bench, sign-off run of cc1f1ca on a clean clone)
+   * - Figure (model bench, sign-off runs of cc1f1ca and b1aafab on clean clones, identical)
      - tt
      - ss_cold
      - ff_hot

@@ -31,7 +31,7 @@ aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz l
 The table is made by doc/results.py from the last whole sign-off runs (`signoff run signoff/aureate_ladder.toml` and `signoff run signoff/pole_pair.toml`, kept in build/signoff/*/spec/values.csv). Each figure is at the corner of its column, on the netlist that its last column names: the filter benches simulate the extracted pole pair in every ladder node and the schematics of the other blocks, trim_span the schematic array with its extracted bit-net wiring, and the block benches the schematics. The model rows come from the model bench, which runs its block decks and the transistor filter at the corner and then the Python model. A row with draws shows the worst of its mismatch samples. Rows with no value in a column are not run at that corner. The rows that are missed stand in signoff/pending with their reasons.
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit cc1f1ca.
+Sign-off run of commit b1aafab.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|

@@ -54,7 +54,7 @@ that the centre-frequency row allows (doc/drift.md, `make drift` on commit c21ef
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit cc1f1ca.
+Sign-off run of commit b1aafab.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
