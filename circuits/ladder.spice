@@ -42,8 +42,11 @@ xr2qn n2qn p2qn vss rppd w=4u l=0.362u
 * I path: input 1.5g, termination g, gyrator g/2 into node 2 and g out of it
 * The input is three units, not four: 2.5 dB less passband gain lowers the
 * swing at every node, which IM3 at ff 125 C needs.
-* The terminations are short by the net output conductance that the node's
-* other cells leave at tt (11 units of 0.19% on node 1, 8 on node 3).
+* The terminations stay 1.0 and 0.8% weak, as set for the earlier centre of
+* +0.19% of g. With the cells at -0.5% (wells at a fixed drop, extracted pole
+* pair, tt), terminations sized to cancel the residual (gscale 1.0275 and
+* 1.02) lost 0.38 dB of band edge against these, and weaker ones (0.975 and
+* 0.98) gained 0.17 dB but cost 0.2 dB of IM3 at ff 125 C.
 xinI gip gin n1ip n1in vreg vq vss nauta_gm size=3
 xt1I n1ip n1in n1in n1ip vreg vq vss nauta_gm size=2 gscale=0.990
 xg21I n2ip n2in n1in n1ip vreg vq vss nauta_gm size=2

@@ -23,14 +23,14 @@ xp3 outp outp vreg vreg sg13_lv_pmos w={3.36u*size} l=1u ng={size}
 xn4 outn outn vss vss sg13_lv_nmos w={2.25u*size} l=2.4u ng={size}
 xp4 outn outn vreg vreg sg13_lv_pmos w={3.36u*size} l=1u ng={size}
 
-* output conductance cancel: cross-coupled, 11.5% wider than the diodes
+* output conductance cancel: cross-coupled, 11.6% wider than the diodes
 * Same lengths as the diodes, so their difference rises linearly with
 * temperature like the devices' own output conductance. With the wells on
-* vreg the net is -2.6% of g at tt; q_bias lifts the wells of xp5 and xp6
-* by about 94 mV, which brings it to +0.2%.
-xn5 outn outp vss vss sg13_lv_nmos w={2.509u*size} l=2.4u ng={size}
-xp5 outn outp vreg vq sg13_lv_pmos w={3.746u*size} l=1u ng={size}
-xn6 outp outn vss vss sg13_lv_nmos w={2.509u*size} l=2.4u ng={size}
-xp6 outp outn vreg vq sg13_lv_pmos w={3.746u*size} l=1u ng={size}
+* vreg the net is -2.7% of g at tt; q_bias lifts the wells of xp5 and xp6
+* by about 72 mV, which brings it to -0.5%. Widths are on the 5 nm grid, as drawn.
+xn5 outn outp vss vss sg13_lv_nmos w={2.51u*size} l=2.4u ng={size}
+xp5 outn outp vreg vq sg13_lv_pmos w={3.75u*size} l=1u ng={size}
+xn6 outp outn vss vss sg13_lv_nmos w={2.51u*size} l=2.4u ng={size}
+xp6 outp outn vreg vq sg13_lv_pmos w={3.75u*size} l=1u ng={size}
 
 .ends nauta_gm

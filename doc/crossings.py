@@ -10,13 +10,14 @@ from pathlib import Path
 
 root = Path(__file__).resolve().parent.parent
 config = "benches/crossings.toml"
-corners = ["ff_hot_low", "ss_cold_high", "ff_cold_high", "ss_hot_low", "ss_cold_bcs", "ff_hot_wcs"]
+corners = ["ff_hot_low", "ss_cold_high", "ff_cold_high", "ss_hot_low", "ss_cold_bcs", "ff_hot_wcs",
+           "sf_hot_low", "fs_hot_low", "sf_cold_high", "fs_cold_high"]
 shown = {
     "gm_cell": ["vreg_v", "gout_pct"],
     "trim_span": ["low_pct", "high_pct", "step_min_lsb", "step_max_lsb"],
     "f0": ["f0_mhz", "f0_untrimmed_mhz", "code"],
     "ripple": ["ripple_db"],
-    "irr": ["irr_db"],
+    "irr": ["irr_db", "irr_edge_db"],
     "reg_loop": ["pm_deg", "ugf_mhz"],
     "ldo_clamp": ["vreg_peak_v"],
     "ldo_margin": ["ldo_margin_mv"],
@@ -24,15 +25,19 @@ shown = {
     "clamp": ["vreg_short_v", "vreg_peak_v"],
     "tune_margin": ["tune_margin_mv", "replica_margin_mv"],
     "tune_start": ["t_settle_us", "g_error_pct"],
+    "q_bias_op": ["vreg_v", "drop_mv", "drop_change_mv", "q_margin_mv"],
     "q_start": ["t_settle_us", "vq_drop_final_mv"],
     "vq_range": ["vq_peak_v", "vq_drop_min_v"],
 }
 
 found = {}
+judged = []
 for bench, names in shown.items():
     done = subprocess.run(["signoff", "sim", config, bench, "--corner", ",".join(corners), "--samples", "0",
                            "--out", f"build/crossings/{bench}"], cwd=root, capture_output=True, text=True)
     for line in done.stdout.splitlines():
+        if line.startswith("row "):
+            judged.append(line)
         match = re.match(rf"{bench} (\S+): (.*)", line)
         if not match:
             continue
@@ -54,6 +59,8 @@ for bench, names in shown.items():
             result = found.get((bench, corner))
             cells.append("not run" if result is None else result.get("failed", result.get(name, "none"))[:60])
         lines.append(f"| {bench} | {name} | " + " | ".join(cells) + " |")
+lines += ["", "Rows with limits in benches/crossings.toml, as signoff judged them over these crossings:", ""]
+lines += [f"- {line}" for line in judged] or ["- none judged"]
 (root / "doc/crossings.md").write_text("\n".join(lines) + "\n")
 # the table keeps every failure, and then the run fails
 missing = [key for key in ((b, c) for b in shown for c in corners) if key not in found]
