@@ -15,10 +15,13 @@ xqbias vreg vq vdd 0 q_bias
 
 * Devices checked: input pair xm1a xm1b xm2 and its tail xmt, folding sinks
 * xmf1 xmf2, cascodes xmc1 xmc2, mirror load xml1 xml2, second stage xms and
-* its sink xmg, and the bias (beta multiplier, cascode and sink bias, clamp
-* reference). The comparator is off in normal operation and the start-up
+* its sink xmg, the bias (beta multiplier, cascode and sink bias, clamp
+* reference) and the clamp comparator's tail xmct, whose current sets the
+* clamp's delay. The comparator's pair and loads only switch, and the start-up
 * devices are switches. The pass device is left out because it is meant to
-* leave saturation near dropout, which the ldo_dropout row covers.
+* leave saturation near dropout, which the ldo_dropout row covers. At ss,
+* 125 C and 1.62 V it carries 4.4 mA at the triode edge (Vds within 1 mV of
+* Vdsat), and reg_loop there keeps its crossover and phase margin.
 .control
 op
 let vreg_v = v(vreg)
@@ -46,7 +49,7 @@ foreach dev xmf1 xmf2 xmc1 xmc2 xmg xmb1 xmb2 xmcb2 xmfd xmr2
     set worst = $dev
   end
 end
-foreach dev xm1a xm1b xm2 xmt xml1 xml2 xms xmb3 xmb4 xmcb1 xmfp xmr1
+foreach dev xm1a xm1b xm2 xmt xml1 xml2 xms xmb3 xmb4 xmcb1 xmfp xmr1 xmct
   let vds = -99
   let vds = @n.xreg.{$dev}.nsg13_hv_pmos[vds]
   let vdsat = @n.xreg.{$dev}.nsg13_hv_pmos[vdss]

@@ -19,20 +19,26 @@ xms3 pbias startup nbias vss sg13_hv_nmos w=1u l=1u
 * A replica of the cascodes stands on an rhigh resistor, so the folding nodes
 * sit near the resistor's drop, 0.31 to 0.41 V. rhigh falls 2300 ppm/K while the
 * bias current rises with temperature, which keeps that drop nearly flat.
+* The cascodes run at a low current density, so that ncasc is a small Vgs
+* above the drop and xmcb1 keeps its headroom at ss, 125 C and 1.62 V, where
+* the Vgs is largest.
 xmcb1 ncasc pbias vdd vdd sg13_hv_pmos w=4u l=2u       $ 2.5 uA
-xmcb2 ncasc ncasc casc_source vss sg13_hv_nmos w=2u l=1u $ cascode density at 2.5 uA
+xmcb2 ncasc ncasc casc_source vss sg13_hv_nmos w=8u l=1u $ cascode density at 2.5 uA
 xrcb casc_source vss vss rhigh w=0.5u l=46u            $ 125 kOhm
 
 * clamp references
 * Replica of xmb1 so that the rhigh string does not load the bias loop. Its
 * source resistor adds a rising slope that cancels the falling Vgs, so
 * clamp_ref/alpha, the highest vreg the amplifier regulates to, stays flat
-* over temperature: 1.49 V at ss, 1.43 to 1.45 V at tt, 1.38 to 1.39 V at ff
-* (ldo_margin's operating point at -40, 27 and 125 C). fast_ref sits 3% above it.
+* over temperature: 1.47 to 1.48 V at ss, 1.42 to 1.43 V at tt, 1.36 to 1.38 V
+* at ff (ldo_margin's operating point at -40, 27 and 125 C). fast_ref sits 3%
+* above it. With bcs resistors at ss it reaches 1.52 to 1.54 V, and a stuck
+* vref overshoots it by up to 21 mV at power-up, so xrc1 is long enough to
+* keep that peak below 1.55 V.
 xmr1 nref pbias vdd vdd sg13_hv_pmos w=4u l=2u
 xmr2 nref nref nref_source vss sg13_hv_nmos w=2u l=2u
 xrtemp nref_source vss vss rppd w=1u l=120u            $ 31 kOhm, flat from -40 to 125 C
-xrc1 nref ref1 vss rhigh w=0.5u l=123u
+xrc1 nref ref1 vss rhigh w=0.5u l=127u
 xrc2 ref1 fast_ref vss rhigh w=0.5u l=69u
 xrc3 fast_ref clamp_ref vss rhigh w=0.5u l=6u
 xrc4 clamp_ref ref3 vss rhigh w=0.5u l=100u
@@ -57,8 +63,8 @@ xmfp nfold pbias vdd vdd sg13_hv_pmos w=4u l=2u        $ 2.5 uA
 xmfd nfold nfold vss vss sg13_hv_nmos w=8u l=2u        $ a quarter of the sinks' density
 xmf1 fold_ref nfold vss vss sg13_hv_nmos w=32u l=2u ng=4 $ 10 uA folding sinks
 xmf2 fold_out nfold vss vss sg13_hv_nmos w=32u l=2u ng=4
-xmc1 mirror ncasc fold_ref vss sg13_hv_nmos w=4u l=1u
-xmc2 stage1 ncasc fold_out vss sg13_hv_nmos w=4u l=1u
+xmc1 mirror ncasc fold_ref vss sg13_hv_nmos w=16u l=1u ng=2 $ 5 uA at xmcb2's density
+xmc2 stage1 ncasc fold_out vss sg13_hv_nmos w=16u l=1u ng=2
 xml1 mirror mirror vdd vdd sg13_hv_pmos w=4u l=1u
 xml2 stage1 mirror vdd vdd sg13_hv_pmos w=4u l=1u
 
@@ -83,8 +89,8 @@ xrgate vdd gate vss rppd w=1u l=57u                    $ 15 kOhm, gate down to 0
 * Pulling stage1 down turns xms on, which lifts the pass gate without going
 * through the Miller network.
 xmct clamp_tail pbias vdd vdd sg13_hv_pmos w=32u l=2u ng=2   $ 20 uA for a few ns of delay
-xmca sense fb clamp_tail clamp_tail sg13_hv_pmos w=4u l=0.5u
-xmcb trip fast_ref clamp_tail clamp_tail sg13_hv_pmos w=4u l=0.5u
+xmca sense fb clamp_tail clamp_tail sg13_hv_pmos w=8u l=0.5u $ low Vsg, for xmct's headroom
+xmcb trip fast_ref clamp_tail clamp_tail sg13_hv_pmos w=8u l=0.5u
 xmcn1 sense sense vss vss sg13_hv_nmos w=4u l=0.5u
 xmcn2 trip sense vss vss sg13_hv_nmos w=4u l=0.5u
 xmxc stage1 trip vss vss sg13_hv_nmos w=8u l=0.5u
