@@ -17,8 +17,8 @@ x1 inp inn outp outn vreg vq 0 nauta_gm size=1
 * Devices checked: the three threshold loops (PMOS xmpr xmpf, NMOS xmnr xmnf,
 * Vbe xmbe xmbr), their mirrors and copies into the sum node (xmpd xmpm xmps,
 * xmnd xmnm xmnc, xmbd xmbm xmbc) and the output mirror xmod xmoo. The start-up
-* devices are off in operation and the limiter sits below its knee, so neither
-* is listed.
+* devices are off in operation, and the knee level's bandgap loop and the
+* limiter set only the knee, which vq_range judges, so none of them is listed.
 .control
 * vreg for g = 100 uS, as the tuning loop holds it (secant, four steps)
 set supply_a = 0.95

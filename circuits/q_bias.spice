@@ -1,53 +1,134 @@
-* q_bias: n-well bias vq of the cancelling PMOS, a drop above vreg that follows the lv PMOS threshold
+* q_bias: n-well bias vq of the cancelling PMOS, vreg plus a drop that follows the lv thresholds
 
 .subckt q_bias vreg vq vdd vss
 
-* threshold reference on vreg: xmref holds its Vsg across xrref
-* xmref sits in weak inversion (W/L 10 at about 1.9 uA), so its Vsg moves
-* with the lv PMOS threshold over process and temperature, as the cells'
-* output conductance needs. All lv devices here stay below vreg.
-xrref vreg x vss rppd w=0.5u l=380u                    $ 200 kOhm, 1.9 uA at tt
-xmref y x vreg vreg sg13_lv_pmos w=20u l=2u
-xmfb z y x vreg sg13_lv_pmos w=4u l=2u             $ feedback, holds x at vreg less Vsg(xmref)
-xmn1 z z vss vss sg13_lv_nmos w=4u l=10u               $ long for mirror accuracy
-xmn2 y z vss vss sg13_lv_nmos w=4u l=10u               $ 1:1 with xmn1
+* The drop is Rdrop times Ip + In - Ib, three V/R currents of one rppd width:
+* an lv PMOS Vsg, an lv NMOS Vgs and a substrate pnp Vbe. The two thresholds
+* set the process slope and the subtracted Vbe trims the temperature slope,
+* which holds the cells within 0.18% of g of -0.5% at the corners and the
+* skewed and tt crossings at -40 and 125 C. All of it runs from vdd, so the
+* drop does not follow vreg.
 
-* start-up
-xms1 start vss vreg vreg sg13_lv_pmos w=0.3u l=20u     $ weak pull-up, about 0.1 uA
-xms2 start z vss vss sg13_lv_nmos w=2u l=1u            $ outruns xms1 once the core runs
-xms3 y start vss vss sg13_lv_nmos w=0.5u l=1u          $ kick, off once start falls
+* PMOS threshold loop
+xrp vdd xp vss rppd w=0.5u l=385u                       $ 199 kOhm, Ip 2.0 uA at tt
+xmpr yp xp vdd vdd sg13_lv_pmos w=24u l=2u ng=2         $ weak inversion, the Vsg the fit wants
+xmpf zp yp xp xp sg13_lv_pmos w=8u l=2u                 $ feedback, own well
+xmpd zp zp vss vss sg13_lv_nmos w=6u l=48u              $ Vov near 0.3 V, the largest share of the drop's mismatch
+xmpm yp_drain zp vss vss sg13_lv_nmos w=6u l=48u
+xrpm yp yp_drain vss rppd w=0.5u l=193u                 $ 100 kOhm takes 0.2 V off xmpm at 1.98 V
+xmps sum zp vss vss sg13_lv_nmos w=6u l=48u             $ Ip into the sum
 
-* output current into vq, one way only
-* The cascode holds xmn3's drain near that of xmn1, so the copy does not
-* move with vdd. vq - vreg = I·xrdrop = Vsg(xmref)·xrdrop/xrref, and both
-* resistors are rppd of one width, so the passive corners cancel.
-xmn3 mirror_cascode z vss vss sg13_lv_nmos w=4u l=10u  $ 1:1 copy of xmn1
-xmcascode mirror x mirror_cascode vss sg13_lv_nmos w=2u l=1u $ short, so it stays saturated
-xmpd mirror mirror vdd vdd sg13_hv_pmos w=16u l=4u ng=2 $ W/L 8, low Vsg for headroom
-xmpo vq mirror vdd vdd sg13_hv_pmos w=16u l=4u ng=2  $ wide, keeps its copy with 0.3 V left at 1.62 V
-xrdrop vq vreg vss rppd w=0.5u l=96u                   $ 50 kOhm, 94 mV at tt
+* NMOS threshold loop
+xrn xn vss vss rppd w=0.5u l=214u                       $ 111 kOhm, In 3.1 uA at tt
+xmnr yn xn vss vss sg13_lv_nmos w=2.2u l=2u             $ moderate inversion, the Vgs the fit wants
+xmnf wn yn xn vss sg13_lv_nmos w=8u l=2u                $ feedback
+xmnd wn wn vdd vdd sg13_lv_pmos w=12u l=16u             $ large for the drop's mismatch
+xmnm yn_drain wn vdd vdd sg13_lv_pmos w=12u l=16u
+xrnm yn_drain yn vss rppd w=0.5u l=193u                 $ 100 kOhm, xmnm stays under 1.3 V at 1.98 V
+* The copy of xmnf stands on its own resistor, so the ratio of the two
+* resistors sets the copy, not the matching of the devices.
+xmnc sum yn sn vss sg13_lv_nmos w=7.15u l=2u            $ 0.9 In into the sum
+xrnc sn vss vss rppd w=0.5u l=238u
+
+* Vbe loop
+* The NMOS pair holds rb at the pnp emitter, so Ib = Vbe/Rb. The diode of
+* the pair sits on the pnp side, which makes the running state the stable one.
+xqb1 vss vss eb pnpMPA
+xqb2 vss vss eb pnpMPA
+xqb3 vss vss eb pnpMPA
+xqb4 vss vss eb pnpMPA
+xrb rb vss vss rppd w=0.5u l=516u                       $ 266 kOhm, Ib 2.8 uA at tt
+xmbe pn pn eb vss sg13_lv_nmos w=8u l=4u                $ W/L 2 keeps the diode saturated at 125 C
+xmbr pd pn rb vss sg13_lv_nmos w=8u l=4u
+* Source resistors cut the copy error of these weak-inversion PMOS by about
+* three, at 87 mV of headroom. Vbe is 0.85 V at -40 C, so no more is spare.
+xrbd vdd sbd vss rppd w=0.5u l=60u
+xmbd pd pd sbd vdd sg13_lv_pmos w=24u l=2u ng=2
+xrbm vdd sbm vss rppd w=0.5u l=60u
+xmbm pn pd sbm vdd sg13_lv_pmos w=24u l=2u ng=2
+xrbc vdd sbc vss rppd w=0.5u l=71u
+xmbc sum pd sbc vdd sg13_lv_pmos w=20.3u l=2u ng=2      $ 0.85 Ib out of the sum
+
+* output, into vq only
+xrod vdd sod vss rppd w=0.5u l=64u                      $ 33 kOhm degeneration
+xmod sum sum sod vdd sg13_hv_pmos w=40u l=4u ng=4       $ weak inversion, room for xmoo at 1.62 V
+xroo vdd soo vss rppd w=0.5u l=64u
+xmoo vq sum soo vdd sg13_hv_pmos w=40u l=4u ng=4
+xrdrop vq vreg vss rppd w=0.5u l=58.5u                  $ 30 kOhm, 70 mV at tt
 * vq follows a rising vreg through this, with the cells' wells as its load
-xcq vq vreg cap_cmim w=36.5u l=36.5u                   $ 2 pF, near the wells' own capacitance
+xcq vq vreg cap_cmim w=36.5u l=36.5u                    $ 2 pF, near the wells' own capacitance
 
-* flat level for the limiter: beta multiplier as in the ldo
-xmb1 nbias nbias vss vss sg13_hv_nmos w=2u l=2u         $ 2.5 uA
-xmb2 pbias nbias nbias_source vss sg13_hv_nmos w=8u l=2u $ K = 4
-xrb nbias_source vss vss rppd w=1u l=160u              $ 42 kOhm sets 2.5 uA
-xmb3 nbias pbias vdd vdd sg13_hv_pmos w=4u l=2u         $ 1:1 mirror
-xmb4 pbias pbias vdd vdd sg13_hv_pmos w=4u l=2u
-xmbs1 bias_start vss vdd vdd sg13_hv_pmos w=0.3u l=20u  $ weak pull-up
-xmbs2 bias_start nbias vss vss sg13_hv_nmos w=2u l=1u   $ outruns xmbs1 once the bias runs
-xmbs3 pbias bias_start nbias vss sg13_hv_nmos w=1u l=1u  $ kick
+* knee level, about 1.46 V
+* A bandgap loop of the Banba kind. xmtn and xmtp hold et and rt equal, so
+* each branch carries VT ln 8 / Rt through its pnp plus Vbe / Rv through its
+* own rppd, and xmlc copies that sum into xrlevel. The hv cascodes hold the
+* drains of xmte, xmtr and xmth 80 to 140 mV below level, so all four copy
+* alike at any vdd with only 0.16 V left for xmlc at 1.62 V. With the drains
+* at level itself the loop latched with level at vdd.
+xqt1 vss vss et pnpMPA
+xqt2 vss vss qt pnpMPA m=8
+xrt rt qt vss rppd w=0.5u l=105u                        $ 54 kOhm, 1.0 uA at tt
+xrte et vss vss rppd w=0.5u l=880u                      $ 453 kOhm, sets the flat level
+* xrtr is 2% short, so rt sits below et while the pnp are still off and the
+* loop cannot rest on Rv alone.
+xrtr rt vss vss rppd w=0.5u l=862u
+xmte tes tg vdd vdd sg13_lv_pmos w=160u l=4u ng=8       $ weak inversion, 2.7 uA, large for matching
+xmtec et cascode_gate tes tes sg13_hv_pmos w=80u l=2u ng=4
+xmtr trs tg vdd vdd sg13_lv_pmos w=160u l=4u ng=8
+xmtc rt cascode_gate trs trs sg13_hv_pmos w=80u l=2u ng=4
+
+* amplifier
+xmtp td rt ts vss sg13_lv_nmos w=40u l=8u ng=4          $ large, offset times 10 reaches level
+xmtn tg et ts vss sg13_lv_nmos w=40u l=8u ng=4
+xmtd td td vdd vdd sg13_lv_pmos w=32u l=8u ng=4         $ density of xmte, so td matches tg
+xmtm tg td vdd vdd sg13_lv_pmos w=32u l=8u ng=4
+xmtt ts nth vss vss sg13_hv_nmos w=16u l=4u ng=4        $ 16 Iref
+
+* level
+xmlc level tg vdd vdd sg13_lv_pmos w=160u l=4u ng=8
+xrlevel level vss vss rppd w=0.5u l=1119u               $ 575 kOhm
 
 * limiter
-* level is a replica of nbias lifted by 2.5 uA in xrlevel, about 0.95 V
-* with little slope. xmshunt then takes the output current once vq passes
-* level plus its Vsg, near 1.45 V, so vq stays below 1.55 V when vreg sits
-* at its clamp. Its subthreshold current at 125 C takes a few percent of the
-* drop at ss, which is why it is no wider.
-xmlevel level pbias vdd vdd sg13_hv_pmos w=4u l=2u      $ 2.5 uA copy
-xrlevel level level_low vss rppd w=1u l=200u            $ 52 kOhm lift
-xmlevel_low level_low level_low vss vss sg13_hv_nmos w=2u l=2u $ replica of xmb1
-xmshunt vss level vq vq sg13_lv_pmos w=3u l=1u            $ holds vq at 1.542 V after a dip at ss -40 C, bcs
+* xmsense and its replica xmrepl carry the same small current when vq equals
+* level, so the knee sits at level whatever the hv PMOS threshold. Above it
+* knee rises, xminv pulls the gate of xmshunt down and xmshunt drains vq
+* into vreg. It cannot pull vq below vreg, and below the knee no path leaves vq.
+xmth thc tg vdd vdd sg13_lv_pmos w=2u l=4u              $ Iref about 45 nA
+xmthc nth cascode_gate thc thc sg13_hv_pmos w=2u l=2u   $ keeps xmth below 1.3 V
+xmthd nth nth vss vss sg13_hv_nmos w=1u l=4u            $ hv, knee reaches vq
+xmrepl sense_gate sense_gate level level sg13_hv_pmos w=2u l=2u
+xmthr sense_gate nth vss vss sg13_hv_nmos w=1u l=4u
+xmsense knee sense_gate vq vq sg13_hv_pmos w=2u l=2u
+xmthk knee nth vss vss sg13_hv_nmos w=1u l=4u
+xminv shunt_gate knee vss vss sg13_hv_nmos w=1u l=1u
+xmpull shunt_gate vss vq vq sg13_hv_pmos w=0.3u l=20u   $ draws from vq only while limiting
+xmshunt vreg shunt_gate vq vq sg13_hv_pmos w=4u l=1u
+* Miller capacitor across xminv: without it the limiter toggled on and off
+* with vreg held just under the knee (41 to 50 mV of vq ripple at tt).
+xccomp shunt_gate knee cap_cmim w=8.2u l=8.2u           $ 0.1 pF, more slows start-up
+
+* cascode gate
+xmrepc cascode_gate cascode_gate level level sg13_hv_pmos w=0.5u l=2u $ dense, sets the 80 to 140 mV
+xmthg cascode_gate nth vss vss sg13_hv_nmos w=2u l=4u   $ 2 Iref
+
+* start-up, pulled up from vreg, so no lv gate sees vdd
+xspu start_p vss vreg vreg sg13_lv_pmos w=0.3u l=20u    $ about 0.1 uA
+xspd start_p zp vss vss sg13_lv_nmos w=2u l=1u          $ outruns xspu once the loop runs
+xspk yp start_p vss vss sg13_hv_nmos w=1u l=1u           $ hv, its drain reaches 1.45 V
+xsnu start_n vss vreg vreg sg13_lv_pmos w=0.3u l=20u
+xsnd start_n yn vss vss sg13_lv_nmos w=2u l=1u
+xsnk wn start_n vss vss sg13_hv_nmos w=1u l=1u
+xsbu start_b vss vreg vreg sg13_lv_pmos w=0.3u l=20u
+xsbd start_b pn vss vss sg13_lv_nmos w=2u l=1u
+xsbk pd start_b vss vss sg13_hv_nmos w=1u l=1u
+
+* knee level start-up
+* xstk and xstc pull tg and cascode_gate down until et passes the threshold
+* of xstd. Without xstc the cascodes and Iref can rest off together, with
+* level at vdd and the limiter on.
+xstu start_t vss vreg vreg sg13_lv_pmos w=0.3u l=20u    $ about 0.1 uA
+xstd start_t et vss vss sg13_hv_nmos w=4u l=1u          $ hv, threshold near 0.5 V
+xstk tg start_t vss vss sg13_hv_nmos w=1u l=1u          $ hv, tg reaches 1.77 V
+xstc cascode_gate start_t vss vss sg13_hv_nmos w=1u l=1u
 
 .ends q_bias

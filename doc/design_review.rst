@@ -563,3 +563,62 @@ The review's last point was the drift of a trim set once. With the code
 chosen at 27 C and held, f0 stays within 1.35, 1.99 and 0.73% of 20 MHz from
 -40 to 125 C at tt, ss_cold and ff_hot (doc/drift.md, ``make drift``), which
 the datasheet gives as the trim's only cost over temperature.
+
+Centre of the output conductance
+--------------------------------
+
+The window of ``unit_output_conductance`` moved from 0 to +0.5% of g to
+-0.75 to -0.25%. The drawn filter has loss at 20 MHz from its arrays' series
+resistance and switches, and a slightly negative residual gives it back. With
+q_bias's drop cut from 94 to 54 mV at tt (-0.97, -1.38 and -0.45% of g at tt,
+ss_cold and ff_hot, extracted pole pair at the nearest code, nominal devices,
+scratch copy of e93e898), the band edge rose from 25.98, 25.97 and 25.93 dB to
+26.65, 26.83 and 26.64 dB, image rejection at -20 MHz from 36.40, 36.26 and
+36.49 dB to 36.96, 36.95 and 37.01 dB, and ripple fell from 1.11, 1.18 and
+1.27 dB to 0.99, 0.73 and 1.13 dB. IM3 at ff_hot went from -38.8 to -37.9 dBc
+and noise at 125 C from 146 to 152 uV at tt. With ten draws a corner the worst
+band edge rose from 25.70, 25.58 and 25.59 dB to 26.50, 26.61 and 26.24 dB.
+The model shows the same trend down to about -2.6%, where IM3 becomes the
+limit. -0.5% buys most of the band edge and ripple for about 0.6 dB of IM3.
+
+The terminations of nodes 1 and 3 were sized for the old centre (gscale 0.990
+and 0.992, short by the residual of the node's other cells). With the wells
+held at the drop that gives -0.5% at each corner (a fixed source in place of
+q_bias, extracted pole pair, tt, irr and ripple benches), we tried three
+settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - gscale (node 1, node 3)
+     - Image rejection at -20 MHz
+     - Band edge
+     - Ripple
+     - IM3 at ff_hot
+   * - 0.990, 0.992 (kept)
+     - 36.90 dB
+     - 26.66 dB
+     - 1.11 dB
+     - -38.0 dBc
+   * - 1.009, 1.006
+     - 36.77 dB
+     - 26.47 dB
+     -
+     -
+   * - 1.0275, 1.02 (cancel the new residual)
+     - 36.65 dB
+     - 26.28 dB
+     -
+     -
+   * - 0.975, 0.98
+     - 37.01 dB
+     - 26.83 dB
+     - 1.05 dB
+     - -37.8 dBc
+
+Terminations that cancel the new residual give the loss back to the nodes
+and lose 0.38 dB of band edge, so they stay where they were. Weaker ones gain
+a little more but take IM3 towards the -37 dBc that the centre's budget
+leaves. The node pads stay too, because the cells' output capacitance moves by
+0.06 fF a unit between drops of 94 and 72 mV (cell_cap at tt, 85.36 against
+85.42 fF), under 0.1% of a unit's own.

@@ -216,6 +216,22 @@ find left the previous reading in place. Each reading now starts from an
 impossible value and the bench stops if it is still there. The same guard is
 in tune_margin.
 
+**Margins at ss, 125 C, 1.62 V.** At that crossing, where vreg is highest
+(1.21 V), the cascode-bias PMOS xmcb1 had 48.5 mV of margin and the clamp
+comparator's tail xmct 34.4 mV, and xmct was not in ldo_margin's list. Making
+the cascode-bias diode four times wider alone took xmcb1 to 161 mV, but it
+dropped the folding nodes, and the folding sinks fell to 37 mV at ff, 125 C,
+1.62 V. The cascodes themselves are now four times wider too, at the diode's
+density, which keeps the folding nodes where they were. The clamp pair is
+twice as wide (8/0.5 um), which lowers its Vsg and gives xmct 145 mV at that
+crossing. A 16/0.5 um pair gave 208 mV but loaded fb more than needed.
+
+**Regulator clamp 1 mV over at ss with bcs resistors.** With bcs resistors at
+ss and a stuck vref, the clamp peak at power-up reached 1.551 V at 125 C
+(ldo_clamp with --at, before the margin change above) and 1.554 V after it.
+The first resistor of the clamp string is 4 um longer, which lowers clamp_ref
+by about 1% and gives 1.545 V.
+
 Tuning loop
 -----------
 
@@ -274,6 +290,21 @@ divider load on Rref. The output-side summing resistors are 1.4% shorter.
 
 **Crossover fell with the real regulator.** The regulator's lower gain gave
 108 kHz at ff_hot. The Miller capacitor went from 4.0 to 3.3 pF.
+
+**Crossover under 100 kHz at ss, 125 C, 1.62 V.** The loop's gain runs through
+the cells' dg/dvreg, which is smallest where vreg is highest, and the
+crossover was 87 kHz there against 260 kHz at ff, -40 C, 1.98 V. An all-rhigh
+core resistor raises the integrator's gm more at hot and cut the spread from
+3.0 to 2.7 to 1, and 4.1 pF instead of 4.6 pF centres it: 104.8 to 289.2 kHz
+over the corners and the ten crossings (tune_loop, scratch configuration). With
+4.6 pF the slow corner stayed at 93.4 kHz, 52.1 um put the fast one at
+294.5 kHz, and 52.9 um left ss, 125 C at 101.4 kHz once the clamp string was
+changed. A tail current copied from the cells' own diode current would have
+cut the spread to 2.0 to 1, but without a filter it put a second 0 dB
+crossing near 1 MHz, and with an RC filter on the mirror gate the operating
+point at every -40 C corner fell back on ngspice's transient method and
+stopped before the filter settled (vreg 1.169 V against 1.068 V). It is left
+for a later change.
 
 Pole pair layout
 ----------------
@@ -357,3 +388,62 @@ Because that wiring is calibrated at code 8, a trim bank that is wrong at code
 model's centre frequency at code 8 by only 0.4% (19.92 against 19.85 MHz at
 tt), while the model's trim span falls from 51.9 to 33.5%. The model's fault
 row is the trim span for that reason (model_trim_span, at least 48.4%).
+
+Well bias, second generator
+---------------------------
+
+**A drop that followed vreg.** The first q_bias held its reference under
+vreg: the Vsg of the reference PMOS, the Vsg of its feedback PMOS with body
+effect and the Vdsat of the NMOS mirror, about 1.11 V at tt against 1.016 V
+of vreg. The mirror sat in triode and the current was set by vreg less the
+feedback device's Vsg, so the drop followed vreg (+0.17 mV per mV at ss, -40
+C), and the threshold tracking of its comments held only at 125 C. Its
+limiter, a PMOS from vq to ground on a level near 0.95 V, already acted in the
+range: at ff, 125 C the drop fell from 68.6 to 40.7 mV as vreg rose from 1.00
+to 1.20 V (q_bias alone with vreg forced, clean clone of e93e898). Every loop
+of the new generator runs from vdd, so none of them sees vreg, and the drop
+moves by at most 0.9 mV over vreg +-50 mV (q_bias_op, ss, 125 C).
+
+**The lv PMOS threshold alone cannot set the drop.** The drop that puts the
+cells at -0.5% of g runs from 40 mV (ff, 125 C) to 86 mV (ss at both
+temperature extremes) and falls only 10 mV from -40 to 125 C at tt
+(well_sweep at eleven corners and crossings). The PMOS's weak-inversion Vsg
+falls 127 mV over that range, so a drop in proportion to it, which is what the
+first q_bias made, missed the centre by up to 0.53% of g at ss, 125 C and
+0.42% at sf, 125 C. A least-squares fit of the needed drop against diode
+voltages of the kit's devices found that the PMOS and NMOS thresholds together
+with a nearly flat part subtracted leave at most 0.17% of g (0.24% with a
+flat part that does not move with temperature), while sums of device voltages
+and a PTAT term alone leave 0.35%, or need large terms of opposite sign that
+multiply mismatch. The generator therefore sums a PMOS Vsg/R and an NMOS
+Vgs/R current and subtracts a pnp Vbe/R current.
+
+**Reference densities.** With the NMOS reference at 4.8/4 um and the PMOS
+at 48/2 um the fitted circuit missed the centre by up to 0.36% of g. At
+2.2/2 and 24/2 um it is within 0.17%. The resistors were fitted as I x Rdrop,
+because fitting the raw currents blamed the resistor corners (Rdrop runs from
+38.6 to 47.1 kOhm) on the devices.
+
+**A Vbe loop that only held its off state.** With the NMOS diode of the
+Vbe/R loop on the resistor side, the loop gain at the running point is about
+Vbe/VT, 28, and only the state without current is stable. The diode is on the
+pnp side. A W/L 8 pair with 97 um source resistors then left the pair 8.5 mV
+of margin at ff, 125 C, so it is 8/4 um with 60 um resistors.
+
+**Limiter level in triode.** A first level, made from degenerated PMOS
+copies, went into triode at 1.62 V, and its knee fell to 1.18 to 1.32 V, so
+the limiter cut the drop to -31.7 mV at ss, 125 C, 1.62 V. A shunt to ground
+let vq fall 0.53 V below vreg in the supply dip, when the level collapses. The
+shunt now goes to vreg, so it cannot take vq below vreg.
+
+**PTAT start-up.** The PTAT loop that sets the limiter's level is
+self-biased. Four start-up circuits were tried. A detector on the loop's gate
+node never fired at 125 C, because that node floats up on leakage (q_start at
+tt, 125 C: 24.9 us and a drop of -0.29 V). A detector through a pnp kept the
+kick on (16 uA in the loop). A PMOS copy as detector was fooled during the
+ramp (39.9 us at tt, -40 C). A strong kick overshot the level to 1.9 V, and
+vq peaked at 1.572 V (ss, -40 C, 1.98 V). The last detector also made the
+operating point fail in 3 of 30 mismatch draws at ss_cold, and the loop sat
+without current in DC at sf, -40 C, 1.62 V. A trickle of about 0.1 uA from
+the Vbe loop into the PTAT loop's diode now leaves it no state without
+current, and all 30 draws converge at ss_cold (q_bias_op with 30 samples).

@@ -1,6 +1,6 @@
 # aureate-ladder
 
-aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz low IF of a 5 GHz OFDM receiver. It passes the wanted channel from 10 to 30 MHz and rejects its image at -20 MHz. The filter is a third-order Butterworth low-pass ladder shifted to 20 MHz by transconductors cross-coupled between the I and Q paths. Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices, and the filter is tuned by moving the supply of those inverters: a constant-gm loop forces a replica cell to the inverse of an off-chip 5.0 kOhm resistor and sets the regulator that makes that supply. Each cell's residual output conductance is held near +0.2% of its g by the n-well of its two cancelling PMOS, which a small generator lifts above the supply by a drop that follows the lv PMOS threshold. A static 4-bit capacitor trim at the pins removes the capacitor spread that the loop cannot see.
+aureate-ladder is a complex gm-C band-pass filter on IHP SG13G2 for the 20 MHz low IF of a 5 GHz OFDM receiver. It passes the wanted channel from 10 to 30 MHz and rejects its image at -20 MHz. The filter is a third-order Butterworth low-pass ladder shifted to 20 MHz by transconductors cross-coupled between the I and Q paths. Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices, and the filter is tuned by moving the supply of those inverters: a constant-gm loop forces a replica cell to the inverse of an off-chip 5.0 kOhm resistor and sets the regulator that makes that supply. Each cell's residual output conductance is held near -0.5% of its g, which gives back the drawn filter's loss at 20 MHz, by the n-well of its two cancelling PMOS. A small generator lifts that well above the supply by a drop that follows the lv PMOS and NMOS thresholds less a pnp Vbe, all from vdd, so the drop does not move with vreg. A static 4-bit capacitor trim at the pins removes the capacitor spread that the loop cannot see.
 
 ```
  in_ip/in_in ──┤2p├─┐     ┌──────────── ladder (I and Q paths) ─────────────┐
