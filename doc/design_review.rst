@@ -622,3 +622,127 @@ a little more but take IM3 towards the -37 dBc that the centre's budget
 leaves. The node pads stay too, because the cells' output capacitance moves by
 0.06 fF a unit between drops of 94 and 72 mV (cell_cap at tt, 85.36 against
 85.42 fF), under 0.1% of a unit's own.
+
+Review of the second well-bias generator
+----------------------------------------
+
+The new q_bias (threshold currents less a pnp Vbe current, all from vdd, a
+knee level and a shunt into vreg), the new centre and the regulator and
+tuning changes went to one reviewer with the specification and the change
+alone. The reviewer worked with small decks of its own on the schematic, on a
+copy of q_bias taken before the knee level was rebuilt. Findings 1 to 3 and 8
+were found on that copy and rerun on the final circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 32 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The limiter does nothing until the slow PTAT loop of the old knee
+       level starts (about 25 us), so with vreg held at the regulator's clamp
+       vq stayed at 1.581 V for 20 us (ss, -40 C, 1.98 V) and reached 1.623 V
+       with bcs passives.
+     - serious
+     - The knee level is now a bandgap loop with its own start-up, which
+       settles with the rest (q_start 10.2 to 10.9 us). vq_range peaks at
+       1.507 V at ss_cold and 1.98 V, and at 1.537 V at ss, -40 C, 1.62 V,
+       bcs (make crossings).
+     - rows ``well_bias_peak`` and ``well_bias_peak_high_supply``;
+       ``make crossings``
+   * - 2
+     - With vreg held just under the knee the limiter switched on and off:
+       28.6 mV of vq ripple at tt, 1.62 V and 49.8 mV at ss, -40 C, 1.98 V.
+     - medium
+     - A 0.1 pF Miller capacitor across the limiter's inverter. With vreg
+       at the clamp, vq holds steady (no ripple from 120 to 200 us) at tt,
+       ss_cold, ff_hot, ss_hot, ff_cold, sf_cold and fs_hot at 1.62 and
+       1.98 V, 1.397 to 1.504 V (the reviewer's stuck_long deck on the final
+       circuit).
+     - none in CI; the fault needs vreg at its clamp, where every cell's g is
+       already wrong
+   * - 3
+     - q_start settled in 17.96 us at tt, 125 C and 25.3 us at ss, 125 C,
+       because the old knee level started slowly and the limiter pulled vq
+       onto vreg meanwhile.
+     - serious
+     - As finding 1. q_start is 10.2 to 10.9 us at every corner at -40 and
+       125 C and at the ten crossings.
+     - row ``well_bias_startup``
+   * - 4
+     - The residual leaves its window where the resistor corner opposes the
+       transistors: -0.835% of g at ff, -40 C, 1.62 V, wcs, -0.78% at
+       1.98 V, and -0.18% at ss, -40 C, 1.98 V, bcs. The V/R currents move
+       their Vsg and Vgs through their own level, so the rppd ratio does not
+       cancel the resistor corner (drop 52.7 against 56.6 mV).
+     - medium
+     - Not fixed. The spread over corners and resistor corners (0.65% of g)
+       is wider than the window, so the sensitivity itself must come down,
+       for example with the NMOS reference nearer weak inversion and the fit
+       redone. Listed in ``signoff/pending``.
+     - the key ``crossings`` in ``signoff/pending``
+   * - 5
+     - q_bias's saturation margin is 42 mV on xmnc at ss, -40 C, 1.62 V, bcs
+       and 45 mV on xmbe at ff, 125 C, wcs.
+     - minor
+     - Not fixed. The drop is not affected there. Listed in
+       ``signoff/pending`` with the crossings' figures (42.3 and 45.3 mV).
+     - row ``well_bias_saturation_margin`` at the locked corners;
+       ``make crossings``
+   * - 6
+     - The regulator's margin is 53 mV on xmct at ss, 125 C, 1.62 V with bcs
+       passives (114 mV with wcs).
+     - medium
+     - Not fixed, listed in ``signoff/pending``.
+     - none; that combination is not among the crossings
+   * - 7
+     - The tuning crossover reaches 309.6 to 312.6 kHz at ff, 1.98 V, bcs
+       between 0 and 85 C, while it is 102.9 kHz at ss, 125 C, 1.62 V. The
+       spread (3.04 to 1) is wider than the window.
+     - medium
+     - Not fixed. The loop's spread must shrink (a tail current that
+       follows the cells' dg/dvreg was tried, see the failure notes). Listed
+       in ``signoff/pending``.
+     - row ``tuning_crossover`` at the corners' own temperatures
+   * - 8
+     - lv devices near or over their rating at 1.98 V: the kick xsbk had
+       1.629 V gate to drain at ff, 125 C, the level's Iref source 1.84 V
+       drain to source, xmnm 1.61 V and xspk and xsnk 1.45 V.
+     - medium
+     - The three kicks are hv NMOS, the Iref source has an hv cascode, and
+       xmpm and xmnm each have 100 kOhm in series with their drains. The
+       largest lv figures left are 1.25 V gate to source (xmbr, ss, -40 C)
+       and 1.39 V drain to source (xmnm, ff, 125 C), from the reviewer's
+       operating-point dump at 1.98 V on the final circuit.
+     - none in CI
+   * - 9
+     - gm_cell and q_bias_op load q_bias with one cell's wells, while 52
+       units leak 31 nA at 125 C, which takes 0.93 mV off the drop (+0.03%
+       of g).
+     - minor
+     - Accepted, 0.03% of g against a 0.25% half-window.
+     - none
+   * - 10
+     - The drop's sigma was 0.965 mV over 200 draws at ss_cold, so the
+       30-draw row could flip with the seed.
+     - minor
+     - The PMOS loop's mirror is three times larger in each dimension and
+       the NMOS loop's mirror twice, which gives 0.745, 0.781 and 0.773 mV at
+       tt, ss_cold and ff_hot over the row's 30 draws.
+     - row ``well_bias_drop_mismatch``
+   * - 11
+     - IM3 at ff, 125 C, 1.62 V, wcs is -37.2 dBc at code 6, below the
+       -38 dBc quoted for the centre's cost.
+     - minor
+     - Accepted against the -35 dBc row. The three ff_hot draws give -38.02
+       to -37.92 dBc (im3 with mismatch).
+     - rows ``im3`` and ``im3_mismatch``
+
+The reviewer also found the residual within -0.45 to -0.60% of g at 0 and
+85 C (tt, ss, ff, sf, fs), the drop within 2.3 mV from 1.62 to 1.98 V, every
+loop starting over slow ramps and late vreg in 20 draws, and the noise of vq
+negligible (9.5 to 12 uV rms from 10 to 30 MHz, common to every cell).

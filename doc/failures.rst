@@ -447,3 +447,38 @@ operating point fail in 3 of 30 mismatch draws at ss_cold, and the loop sat
 without current in DC at sf, -40 C, 1.62 V. A trickle of about 0.1 uA from
 the Vbe loop into the PTAT loop's diode now leaves it no state without
 current, and all 30 draws converge at ss_cold (q_bias_op with 30 samples).
+
+**Knee level that followed vdd.** The first knee level summed a PTAT
+current from a 1:8 pnp pair and a copy of the drop's Vbe current into a
+resistor. Its NMOS pair and copies stood on pnp emitters with their drains on
+nodes that follow vdd, so the level moved 64 to 116 mV from 1.62 to 1.98 V
+(1.36 to 1.47 V over the corners), which put the knee below 1.40 V at 1.62 V
+and near 1.55 V at 1.98 V. It is now a bandgap loop of the Banba kind with an
+amplifier and hv cascodes, and the level sits at 1.451 to 1.469 V at the
+eleven corners and both supplies (a knee sweep of forced vq). Without the
+cascodes the level still moved 15 to 23 mV, and with their drains at the
+level itself the loop latched with the level at vdd. A kick on the cascode
+gate is needed too, because without it the cascodes and the limiter's
+reference current could rest off together (q_start 33.7 us at tt, 125 C).
+
+**Limiter that toggled.** With vreg held just under the knee, the limiter
+switched its shunt fully on and off with a period near 6 us (41 to 50 mV of
+vq ripple at tt). A 0.1 pF Miller capacitor across its inverter makes it
+settle. 0.5 pF did too, but it held the shunt on during start-up, and q_start
+took 17.5 us at ss, 125 C.
+
+**Drop mismatch at the edge.** The first cut's drop had 0.93 mV of sigma at
+ss_cold over 100 draws, with each of the four loops and the output mirror
+adding about the same share. Wider mirrors alone barely helped, and longer
+references moved the drop by up to 14 mV, which would need a new fit. The
+PMOS loop's NMOS mirror is three times larger in width and length and the
+NMOS loop's PMOS mirror twice, which keeps the drop within 0.3 mV and gives
+0.78 mV at ss_cold over the row's 30 draws.
+
+**Crossings, third attempt.** The new generator is the third attempt at
+holding the cells' residual at every crossing, after the first q_bias and its
+wider output mirror above. It meets the window at the ten crossings of
+``make crossings`` (-0.26 to -0.69% of g), but the review found -0.84% at ff,
+-40 C with wcs resistors and -0.18% at ss, -40 C, 1.98 V with bcs resistors,
+because the drop moves with the resistor corner (see the design review). Those
+cases stay in ``signoff/pending``.

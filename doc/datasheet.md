@@ -6,7 +6,7 @@ aureate-ladder is a complex third-order Butterworth band-pass filter for the 20 
 
 A complex input at +f has Q 90 deg behind I. The filter passes such a signal in 10 to 30 MHz and attenuates the same signal at -f, its image. The gain from each differential input pin pair (through the mixer's 500 Ohm a pin) to the matching output pair is about -3.2 dB at the passband peak (f0 bench at tt, the run behind the plot below). Of this, 2.5 dB is set on purpose by the input cell, which is 1.5g rather than the 2g of a 0 dB ladder, because the lower swing at every node is what holds IM3 at ff_hot. Most of the rest is the divider formed by the 2 pF input coupling capacitors and the input cells' gates.
 
-Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Their g follows the supply vreg, which a constant-gm loop sets so that one g equals 1/Rref (200 uS with 5.0 kOhm). The two cancelling PMOS of every cell sit in an n-well on vq, which q_bias holds 69 to 102 mV above vreg (gm_cell at ff_hot and ss_cold, sign-off run of 98ad6df). That drop follows the lv PMOS threshold and keeps each cell's residual output conductance between +0.1 and +0.3% of its g at the three corners, which the terminations of nodes 1 and 3 take up. The capacitor spread that the loop cannot see is removed by the static 4-bit trim at the pins, which moves every node capacitance by one LSB of 2.67% of nominal a code. Code 0 is -20% and code 15 is +20% of nominal, and code 8 is 1.3% above it. Trim is set once, for example at test, to the code whose centre frequency is nearest 20 MHz.
+Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Their g follows the supply vreg, which a constant-gm loop sets so that one g equals 1/Rref (200 uS with 5.0 kOhm). The two cancelling PMOS of every cell sit in an n-well on vq, which q_bias holds 40 to 89 mV above vreg (gm_cell at ff_hot and ss_cold, sign-off run of c288f68). The drop is a resistor times the sum of an lv PMOS Vsg/R and an lv NMOS Vgs/R current less a pnp Vbe/R current, all made from vdd, so it follows both thresholds and temperature but not vreg. It keeps each cell's residual output conductance between -0.41 and -0.56% of its g at the three corners, and within -0.26 to -0.69% at the ten crossings of doc/crossings.md. The slightly negative residual gives back the drawn filter's loss at 20 MHz. The capacitor spread that the loop cannot see is removed by the static 4-bit trim at the pins, which moves every node capacitance by one LSB of 2.67% of nominal a code. Code 0 is -20% and code 15 is +20% of nominal, and code 8 is 1.3% above it. Trim is set once, for example at test, to the code whose centre frequency is nearest 20 MHz.
 
 | Parameter | Value |
 |---|---|
@@ -18,7 +18,7 @@ Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Th
 | Trim | 4 bits, static, 1.2 V CMOS levels; one LSB is 2.67% of node capacitance |
 | Output common mode | about 0.45 V |
 | Regulated cell supply vreg | 0.88 V (ff, -40 C, 1.98 V) to 1.21 V (ss, 125 C, 1.62 V), 1.02 V at tt (gm_cell, `make crossings` and the sign-off run); the regulator's target is clamped at 1.38 to 1.50 V |
-| Cancelling-PMOS well vq | vreg plus 69 to 102 mV over the corners, limited near 1.45 V absolute |
+| Cancelling-PMOS well vq | vreg plus 40 to 89 mV over the corners, limited at 1.45 to 1.47 V absolute by a bandgap knee |
 | Decoupling on vreg | 5 nF of lv NMOS gate capacitance inside the regulator (0.41 mm2 of gate, most of the IP's area). Half of it would leave IM3 unchanged (-38.8 dBc at ff_hot), but the regulator's margin at ss_cold would fall to 33.8 deg with the present compensation, so the full 5 nF stays |
 | Start-up | see the startup row below (func bench, vreg within 1% of its final value after the start of a 10 us supply ramp) |
 | Supply current | see the supply_current and supply_current_corners rows below; at ff_hot about 0.4 mA of it is gate leakage of the vreg decoupling |
