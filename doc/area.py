@@ -14,7 +14,10 @@ gds = root / "build/gds/pole_pair.gds"
 transistors = {"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"}
 plates = {"cap_cmim", "rppd", "rhigh"}
 wiring = {"cparasitic"}
-allowed = {"transistor": {"w", "l", "ng", "m"}, "plate": {"w", "l", "m"}, "wiring": {"c"}}
+# the kit's substrate pnp, counted by its collector area (the kit's default ac)
+bipolars = {"pnpmpa": 13.33e-12}
+allowed = {"transistor": {"w", "l", "ng", "m"}, "plate": {"w", "l", "m"}, "wiring": {"c"},
+           "bipolar": {"a", "p", "ac", "pc", "m"}}
 scales = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6,
           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 operators = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
@@ -123,7 +126,7 @@ def flatten(subcircuits, name, scope=None, path="", skip=()):
             continue
 
         kind = "transistor" if model in transistors else "plate" if model in plates else \
-            "wiring" if model in wiring else None
+            "wiring" if model in wiring else "bipolar" if model in bipolars else None
         if kind is None:
             raise AreaError(f"{where}: unknown model {model}")
         unknown = set(instance["values"]) - allowed[kind]
@@ -131,7 +134,9 @@ def flatten(subcircuits, name, scope=None, path="", skip=()):
             raise AreaError(f"{where}: unexpected parameter {', '.join(sorted(unknown))} on {model}")
         values = {key: evaluate(value, inner, where) for key, value in instance["values"].items()}
         area = 0.0
-        if kind != "wiring":
+        if kind == "bipolar":
+            area = values.get("ac", bipolars[model]) * values.get("m", 1.0) * 1e12
+        elif kind != "wiring":
             if "w" not in values or "l" not in values:
                 raise AreaError(f"{where}: {model} needs w and l")
             area = values["w"] * values["l"] * values.get("m", 1.0) * 1e12
@@ -214,7 +219,8 @@ def main():
         f"The filter has {len(pole_pairs)} pole pairs, one for each ladder node, and they are the only block drawn so far.",
         f"Each is {width:.2f} x {height:.2f} um in build/gds/pole_pair.gds. The other blocks are still schematics, so",
         "their area is the sum of their devices (W x L of every MOSFET, with W as the netlist gives it for all",
-        "fingers, and w x l of every cap_cmim, rppd and rhigh). The kit's cparasitic is wiring and counts none.",
+        "fingers, w x l of every cap_cmim, rppd and rhigh, and the collector area of every pnpMPA, 13.33 um2 by",
+        "default). The kit's cparasitic is wiring and counts none.",
         "The ladder's line holds its input cells, gyrators, terminations, coupling capacitors, bias resistors",
         "and node pads. The regulator's vreg decoupling (lv NMOS gate capacitance) is listed apart from the",
         f"rest of ldo, and it is {100 * decoupling_area / total:.0f}% of the total.",

@@ -623,6 +623,15 @@ leaves. The node pads stay too, because the cells' output capacitance moves by
 0.06 fF a unit between drops of 94 and 72 mV (cell_cap at tt, 85.36 against
 85.42 fF), under 0.1% of a unit's own.
 
+With the second well-bias generator and the cells at -0.5% of g (sign-off
+run of 4c2dbfc on a clean clone), the model's first percentile of the band
+figure is 26.15, 25.81 and 26.19 dB at tt, ss_cold and ff_hot, its band-edge
+error 0.070, 0.069 and 0.052 dB, and q_bias's drop varies by 0.76, 0.81 and
+0.76 mV (sigma) over the 30 loop copies. The transistors' worst band edge over
+ten draws is 26.22, 25.86 and 26.23 dB, their worst ripple 1.17, 1.29 and
+1.29 dB, and IM3 at ff_hot -37.94 dBc on nominal devices and -37.87 dBc at
+worst over three draws.
+
 Review of the second well-bias generator
 ----------------------------------------
 

@@ -6,7 +6,7 @@ aureate-ladder is a complex third-order Butterworth band-pass filter for the 20 
 
 A complex input at +f has Q 90 deg behind I. The filter passes such a signal in 10 to 30 MHz and attenuates the same signal at -f, its image. The gain from each differential input pin pair (through the mixer's 500 Ohm a pin) to the matching output pair is about -3.2 dB at the passband peak (f0 bench at tt, the run behind the plot below). Of this, 2.5 dB is set on purpose by the input cell, which is 1.5g rather than the 2g of a 0 dB ladder, because the lower swing at every node is what holds IM3 at ff_hot. Most of the rest is the divider formed by the 2 pF input coupling capacitors and the input cells' gates.
 
-Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Their g follows the supply vreg, which a constant-gm loop sets so that one g equals 1/Rref (200 uS with 5.0 kOhm). The two cancelling PMOS of every cell sit in an n-well on vq, which q_bias holds 40 to 89 mV above vreg (gm_cell at ff_hot and ss_cold, sign-off run of c288f68). The drop is a resistor times the sum of an lv PMOS Vsg/R and an lv NMOS Vgs/R current less a pnp Vbe/R current, all made from vdd, so it follows both thresholds and temperature but not vreg. It keeps each cell's residual output conductance between -0.41 and -0.56% of its g at the three corners, and within -0.26 to -0.69% at the ten crossings of doc/crossings.md. The slightly negative residual gives back the drawn filter's loss at 20 MHz. The capacitor spread that the loop cannot see is removed by the static 4-bit trim at the pins, which moves every node capacitance by one LSB of 2.67% of nominal a code. Code 0 is -20% and code 15 is +20% of nominal, and code 8 is 1.3% above it. Trim is set once, for example at test, to the code whose centre frequency is nearest 20 MHz.
+Every integrator is a Nauta inverter transconductor on 1.2 V sg13_lv devices. Their g follows the supply vreg, which a constant-gm loop sets so that one g equals 1/Rref (200 uS with 5.0 kOhm). The two cancelling PMOS of every cell sit in an n-well on vq, which q_bias holds 40 to 89 mV above vreg (gm_cell at ff_hot and ss_cold, sign-off run of 4c2dbfc). The drop is a resistor times the sum of an lv PMOS Vsg/R and an lv NMOS Vgs/R current less a pnp Vbe/R current, all made from vdd, so it follows both thresholds and temperature but not vreg. It keeps each cell's residual output conductance between -0.41 and -0.56% of its g at the three corners, and within -0.26 to -0.69% at the ten crossings of doc/crossings.md. The slightly negative residual gives back the drawn filter's loss at 20 MHz. The capacitor spread that the loop cannot see is removed by the static 4-bit trim at the pins, which moves every node capacitance by one LSB of 2.67% of nominal a code. Code 0 is -20% and code 15 is +20% of nominal, and code 8 is 1.3% above it. Trim is set once, for example at test, to the code whose centre frequency is nearest 20 MHz.
 
 | Parameter | Value |
 |---|---|
@@ -54,72 +54,77 @@ that the centre-frequency row allows (doc/drift.md, `make drift` on commit c21ef
 ## Results
 
 <!-- results: made by doc/results.py -->
-Sign-off run of commit b1aafab.
+Sign-off run of commit 4c2dbfc.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Bench | Netlist |
 |---|---|---|---|---|---|---|---|
-| image_rejection | at least 30 | dB | 36.12 | 35.87 | 36.13 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| centre_frequency | 19.2 to 20.8 | MHz | 19.89 | 19.86 | 19.97 | f0 | extracted pole pair, schematic elsewhere |
-| gain_ripple | at most 1.5 | dB | 1.112 | 1.176 | 1.272 | ripple | extracted pole pair, schematic elsewhere |
-| im3 | at most -35 | dBc | -48.23 | -47.22 | -38.82 | im3 | extracted pole pair, schematic elsewhere |
-| output_noise | at most 300 | uV | 145.7 | 148.4 | 142.7 | noise | extracted pole pair, schematic elsewhere |
-| supply_current | at most 5 | mA | 3.154 |  |  | idd | extracted pole pair, schematic elsewhere |
-| image_rejection_model | at least 25 | dB | 25.56 | 25.38 | 25.61 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| image_rejection_stretch | stretch, at least 38 | dB | 36.12 | 35.87 | 36.13 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| centre_frequency_untrimmed | quoted | MHz | 19.89 | 18.78 | 21.06 | f0 | extracted pole pair, schematic elsewhere |
-| function_typical | at least 30 | dB | 36.49 |  |  | func | extracted pole pair, schematic elsewhere |
-| function | at least 30 | dB | 36.49 | 36.35 | 36.53 | func | extracted pole pair, schematic elsewhere |
-| startup | at most 50 | us | 13.37 | 17.31 | 9.507 | func | extracted pole pair, schematic elsewhere |
-| regulator_stability | at least 45 | deg | 95.24 | 74.46 | 93.84 | reg_loop | schematic |
-| tuning_stability | at least 45 | deg | 94.06 | 95.85 | 91.84 | tune_loop | schematic |
-| model_agreement | at most 2 | dB | 0.09591 | 0.0792 | 0.03989 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| unit_output_conductance | 0 to 0.5 | % | 0.2036 | 0.1072 | 0.2668 | gm_cell | schematic |
-| unit_matching | at most 0.01 |  | 0.003963 |  |  | gm_match, sigma/mean of 200 draws | schematic |
-| unit_output_conductance_matching | at most 0.367 | % | 0.3556 |  |  | gm_match, sigma of 200 draws | schematic |
-| supply_current_corners | quoted | mA | 3.154 | 2.355 | 4.932 | idd | extracted pole pair, schematic elsewhere |
-| unit_output_capacitance | quoted | fF | 85.32 | 82.91 | 89.38 | cell_cap | schematic |
-| well_sweep_zero_bias | quoted | % | -2.62 | -3.467 | -1.464 | well_sweep | schematic |
-| well_bias_peak | at most 1.55 | V | 1.432 | 1.498 | 1.363 | vq_range | schematic |
-| well_bias_peak_high_supply | at most 1.55 | V | 1.437 | 1.508 | 1.363 | vq_range | schematic |
-| well_bias_floor | at least -0.2 | V | -0.1592 | -0.1528 | -0.1577 | vq_range | schematic |
-| well_bias_startup | at most 15 | us | 10.35 | 10.51 | 10.23 | q_start | schematic |
-| image_rejection_band_edge | at least 25 | dB | 25.7 | 25.58 | 25.59 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| gain_ripple_mismatch | at most 1.5 | dB | 1.226 | 1.298 | 1.443 | ripple, worst of 10 draws | extracted pole pair, schematic elsewhere |
-| im3_mismatch | at most -35 | dBc |  |  | -38.58 | im3, worst of 3 draws | extracted pole pair, schematic elsewhere |
+| image_rejection | at least 30 | dB | 36.46 | 36.17 | 36.72 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency | 19.2 to 20.8 | MHz | 19.76 | 19.78 | 19.84 | f0 | extracted pole pair, schematic elsewhere |
+| gain_ripple | at most 1.5 | dB | 1.113 | 1.157 | 1.128 | ripple | extracted pole pair, schematic elsewhere |
+| im3 | at most -35 | dBc | -47.14 | -46.45 | -37.94 | im3 | extracted pole pair, schematic elsewhere |
+| output_noise | at most 300 | uV | 149.8 | 150 | 148.6 | noise | extracted pole pair, schematic elsewhere |
+| supply_current | at most 5 | mA | 3.148 |  |  | idd | extracted pole pair, schematic elsewhere |
+| image_rejection_model | at least 25 | dB | 26.15 | 25.81 | 26.19 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| image_rejection_stretch | stretch, at least 38 | dB | 36.46 | 36.17 | 36.72 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| centre_frequency_untrimmed | quoted | MHz | 19.76 | 18.7 | 20.92 | f0 | extracted pole pair, schematic elsewhere |
+| function_typical | at least 30 | dB | 37.03 |  |  | func | extracted pole pair, schematic elsewhere |
+| function | at least 30 | dB | 37.03 | 36.7 | 37.06 | func | extracted pole pair, schematic elsewhere |
+| startup | at most 50 | us | 13.12 | 17.89 | 8.585 | func | extracted pole pair, schematic elsewhere |
+| regulator_stability | at least 45 | deg | 94.58 | 73.65 | 93.94 | reg_loop | schematic |
+| tuning_stability | at least 45 | deg | 94.03 | 95.59 | 88.74 | tune_loop | schematic |
+| model_agreement | at most 2 | dB | 0.03002 | 0.04849 | 0.01193 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| unit_output_conductance | -0.75 to -0.25 | % | -0.556 | -0.4077 | -0.4881 | gm_cell | schematic |
+| unit_matching | at most 0.01 |  | 0.004253 |  |  | gm_match, sigma/mean of 200 draws | schematic |
+| unit_output_conductance_matching | at most 0.367 | % | 0.3475 |  |  | gm_match, sigma of 200 draws | schematic |
+| supply_current_corners | quoted | mA | 3.148 | 2.365 | 4.918 | idd | extracted pole pair, schematic elsewhere |
+| unit_output_capacitance | quoted | fF | 85.43 | 82.99 | 89.49 | cell_cap | schematic |
+| well_sweep_zero_bias | quoted | % | -2.669 | -3.517 | -1.513 | well_sweep | schematic |
+| well_bias_peak | at most 1.55 | V | 1.465 | 1.497 | 1.419 | vq_range | schematic |
+| well_bias_peak_high_supply | at most 1.55 | V | 1.467 | 1.507 | 1.419 | vq_range | schematic |
+| well_bias_floor | at least -0.2 | V | -0.04596 | -0.02105 | -0.05793 | vq_range | schematic |
+| well_bias_startup | at most 15 | us | 10.82 | 10.87 | 10.63 | q_start | schematic |
+| well_bias_saturation_margin | at least 50 | mV | 187.8 | 89.43 | 54.58 | q_bias_op | schematic |
+| well_bias_vreg_rejection | at most 3 | mV | 0.017 | 0.0323 | 0.0118 | q_bias_op | schematic |
+| well_bias_drop_mismatch | at most 1 | mV | 0.7449 | 0.7811 | 0.7727 | q_bias_op, sigma of 30 draws | schematic |
+| well_bias_drop | quoted | mV | 70.06 | 88.57 | 40.13 | q_bias_op | schematic |
+| well_bias_supply_current | quoted | uA | 31.85 | 33.23 | 26.99 | q_bias_op | schematic |
+| image_rejection_band_edge | at least 25 | dB | 26.22 | 25.86 | 26.23 | irr, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| gain_ripple_mismatch | at most 1.5 | dB | 1.17 | 1.291 | 1.287 | ripple, worst of 10 draws | extracted pole pair, schematic elsewhere |
+| im3_mismatch | at most -35 | dBc |  |  | -37.87 | im3, worst of 3 draws | extracted pole pair, schematic elsewhere |
 | trim_span_low | at most -19.5 | % | -19.99 |  |  | trim_span | schematic array with its extracted bit-net wiring |
 | trim_span_high | at least 19.5 | % | 19.98 |  |  | trim_span | schematic array with its extracted bit-net wiring |
 | trim_step_min | at least 0.85 | LSB | 0.9981 | 1.097 | 0.8974 | trim_span | schematic array with its extracted bit-net wiring |
 | trim_step_max | at most 1.15 | LSB | 1 | 1.1 | 0.9018 | trim_span | schematic array with its extracted bit-net wiring |
 | regulator_dropout | at most 0.15 | V |  | 0.112 |  | ldo_dropout | schematic |
-| regulator_saturation_margin | at least 100 | mV | 217.6 | 140.9 | 141.3 | ldo_margin | schematic |
-| regulator_clamp | at most 1.55 | V | 1.441 | 1.5 | 1.377 | ldo_clamp | schematic |
-| regulator_clamp_high_supply | at most 1.55 | V | 1.445 | 1.506 | 1.377 | ldo_clamp | schematic |
-| rref_short_clamp | at most 1.55 | V | 1.392 | 1.363 | 1.358 | clamp | schematic |
-| rref_short_peak | at most 1.55 | V | 1.392 | 1.363 | 1.359 | clamp | schematic |
-| tune_saturation_margin | at least 100 | mV | 174.6 | 200.2 | 126.5 | tune_margin | schematic |
-| replica_saturation_margin | at least 50 | mV | 175.5 | 260.1 | 79.61 | tune_margin | schematic |
-| tuning_g_error | -1 to 1 | % | 0.0627 | -0.0446 | 0.1741 | tune_start | schematic |
-| tuning_crossover | 100 to 300 | kHz | 171.2 | 146.1 | 156.7 | tune_loop | schematic |
-| tuning_startup | at most 35 | us | 13.38 | 17.38 | 9.992 | tune_start | schematic |
-| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.78 to 20.13 | 19.75 to 20.2 | 19.77 to 20.26 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
-| trim_headroom | 1 to 14 |  | 6 to 9 | 4 to 7 | 8 to 11 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
-| model_edge_error | at most 0.5 | dB | 0.05299 | 0.002574 | 0.04423 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| model_band_edge_median | quoted | dB | 25.86 | 25.79 | 25.87 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| model_band_edge_sigma | quoted | dB | 0.1728 | 0.2065 | 0.1492 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| model_ripple_p99 | quoted | dB | 1.321 | 1.378 | 1.362 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| model_noise | quoted | uV | 121.4 | 106.4 | 142.7 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| model_im3 | quoted | dBc | -52.65 | -45.25 | -41.72 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| model_centre_frequency_untrimmed | quoted | MHz | 19.85 | 18.74 | 20.89 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| model_trim_span | at least 48.4 | % | 51.95 |  |  | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
-| pole_frequency | 32.5 to 40.5 | MHz | 36.35 | 34.4 | 38.35 | pole | extracted |
+| regulator_saturation_margin | at least 100 | mV | 227.2 | 162.8 | 147.9 | ldo_margin | schematic |
+| regulator_clamp | at most 1.55 | V | 1.427 | 1.486 | 1.37 | ldo_clamp | schematic |
+| regulator_clamp_high_supply | at most 1.55 | V | 1.431 | 1.492 | 1.37 | ldo_clamp | schematic |
+| rref_short_clamp | at most 1.55 | V | 1.382 | 1.363 | 1.35 | clamp | schematic |
+| rref_short_peak | at most 1.55 | V | 1.382 | 1.363 | 1.351 | clamp | schematic |
+| tune_saturation_margin | at least 100 | mV | 174.6 | 212.3 | 117.3 | tune_margin | schematic |
+| replica_saturation_margin | at least 50 | mV | 176.9 | 266.8 | 65.42 | tune_margin | schematic |
+| tuning_g_error | -1 to 1 | % | -0.6812 | -0.5121 | -0.4734 | tune_start | schematic |
+| tuning_crossover | 100 to 300 | kHz | 188.4 | 117.3 | 293 | tune_loop | schematic |
+| tuning_startup | at most 35 | us | 13.17 | 18.14 | 8.733 | tune_start | schematic |
+| centre_frequency_mismatch | 19.2 to 20.8 | MHz | 19.72 to 20.26 | 19.69 to 20.26 | 19.73 to 20.22 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| trim_headroom | 1 to 14 |  | 6 to 9 | 4 to 7 | 9 to 11 | f0, range of 10 draws | extracted pole pair, schematic elsewhere |
+| model_edge_error | at most 0.5 | dB | 0.07021 | 0.06927 | 0.05223 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_band_edge_median | quoted | dB | 26.48 | 26.22 | 26.48 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_band_edge_sigma | quoted | dB | 0.1754 | 0.1999 | 0.1571 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_ripple_p99 | quoted | dB | 1.172 | 1.259 | 1.251 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_noise | quoted | uV | 126.5 | 109.3 | 148.7 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_im3 | quoted | dBc | -51.43 | -44.69 | -40.9 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_centre_frequency_untrimmed | quoted | MHz | 19.84 | 18.74 | 20.89 | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| model_trim_span | at least 48.4 | % | 51.91 |  |  | model | model, from block runs at the corner (extracted pole pair in its transistor AC) |
+| pole_frequency | 32.5 to 40.5 | MHz | 36.05 | 34.25 | 38.1 | pole | extracted |
 
 Sigma of the worst image rejection over 10 to 30 MHz at each corner:
 
 | Corner | Transistors, irr bench (dB) | Model (dB) |
 |---|---|---|
-| tt | 0.105 (10 draws) | 0.173 (200 draws) |
-| ss_cold | 0.140 (10 draws) | 0.206 (200 draws) |
-| ff_hot | 0.193 (10 draws) | 0.149 (200 draws) |
+| tt | 0.203 (10 draws) | 0.175 (200 draws) |
+| ss_cold | 0.224 (10 draws) | 0.200 (200 draws) |
+| ff_hot | 0.210 (10 draws) | 0.157 (200 draws) |
 <!-- end of results -->
 
 Each row names its bench and its netlist. The filter benches (irr, f0, ripple, im3, noise, idd,
@@ -181,19 +186,19 @@ The trim_span rows read the schematic array with each bit net's extracted wiring
 ## Area
 
 Only the pole pair is drawn. For the other blocks the area is the sum of their devices (W x L of
-every MOSFET and w x l of every capacitor and resistor), which leaves out wiring, spacing and wells,
-so drawn blocks will be larger. The pole pair's own devices come to 8,340 um2 against 34,819 um2
+every MOSFET, w x l of every capacitor and resistor and the collector area of every pnp), which
+leaves out wiring, spacing and wells, so drawn blocks will be larger. The pole pair's own devices come to 8,340 um2 against 34,819 um2
 drawn.
 
 | Block | Basis | Each (um2) | Count | Area (um2) |
 |---|---|---|---|---|
 | pole_pair | drawn, bounding box | 34,819 | 3 | 104,458 |
 | ladder outside its pole pairs | devices | 9,478 | 1 | 9,478 |
-| gm_tune | devices | 25,377 | 1 | 25,377 |
-| ldo without its vreg decoupling | devices | 4,751 | 1 | 4,751 |
+| gm_tune | devices | 25,006 | 1 | 25,006 |
+| ldo without its vreg decoupling | devices | 4,787 | 1 | 4,787 |
 | ldo vreg decoupling | devices | 409,600 | 1 | 409,600 |
-| q_bias | devices | 2,297 | 1 | 2,297 |
-| Total | | | | 555,961 |
+| q_bias | devices | 9,528 | 1 | 9,528 |
+| Total | | | | 562,858 |
 
 The table is made by doc/area.py (`make area`, doc/area.md). The vreg decoupling is three quarters
 of the IP. It stays at 5 nF, because the regulator's compensation is set for it.
