@@ -46,8 +46,8 @@ checked again with `make model-records`. The resistor's temperature coefficient 
 resistor of 100 ppm/K moves f0 by a further 1.65% over -40 to 125 C on top of the drift below.
 
 The trim is set once, for example at test at 27 C, and held. With the code chosen at 27 C, f0 stays
-within 1.35% (tt), 1.99% (ss_cold) and 0.73% (ff_hot) of 20 MHz from -40 to 125 C, against the 4%
-that the centre-frequency row allows (doc/drift.md, `make drift` on commit c21ef10).
+within 1.82% (tt), 2.19% (ss_cold) and 0.79% (ff_hot) of 20 MHz from -40 to 125 C, against the 4%
+that the centre-frequency row allows (doc/drift.md, `make drift` on commit 4c2dbfc).
 
 ![f0 at a held code](drift.png)
 
