@@ -560,9 +560,9 @@ bench, clean-clone run of 2e14857); at tt and ss_cold it is taken at 27 and
 -40 C and cannot be set beside that row.
 
 The review's last point was the drift of a trim set once. With the code
-chosen at 27 C and held, f0 stays within 1.35, 1.99 and 0.73% of 20 MHz from
--40 to 125 C at tt, ss_cold and ff_hot (doc/drift.md, ``make drift``), which
-the datasheet gives as the trim's only cost over temperature.
+chosen at 27 C and held, f0 stays within 1.82, 2.19 and 0.79% of 20 MHz from
+-40 to 125 C at tt, ss_cold and ff_hot (doc/drift.md, ``make drift`` on commit
+4c2dbfc), which the datasheet gives as the trim's only cost over temperature.
 
 Centre of the output conductance
 --------------------------------
